@@ -1,0 +1,11 @@
+* output match: DC block into the mixer load, supply bypass at the collector coil
+
+.subckt output_match c2 rfout vcc gnd
+
+* DC block, 1 pF; Lc alone sets the collector load with the mixer input
+xcdc c2 rfout cap_cmim w=26u l=26u
+
+* supply bypass at the cold end of Lc
+xcvcc vcc gnd cap_cmim w=60u l=60u
+
+.ends output_match

@@ -1,0 +1,30 @@
+* second stage: common emitter on top of the stack, driven through the DTC
+
+.subckt stage2 c2 b2 e2 x b2c vb2 vcc gnd
+
+* 8 emitters carry the stack current at 0.56 mA each
+xq2a c2 b2 e2 gnd npn13G2 Nx=4
+xq2b c2 b2 e2 gnd npn13G2 Nx=4
+
+* CX split equally to ground and to VCC, so that X follows a supply ramp
+xcxg x gnd cap_cmim w=40u l=40u
+xcxv x vcc cap_cmim w=40u l=40u
+
+* damped second bypass, also split; the rppd damps the CX loop below a few GHz
+xrdg x xdg gnd rppd w=4u l=0.5u b=0
+xcdg xdg gnd cap_cmim w=60u l=60u
+xrdv x xdv gnd rppd w=4u l=0.5u b=0
+xcdv xdv vcc cap_cmim w=60u l=60u
+
+* cold end of the base winding, returned to X to keep Q2's base loop local
+xcb2 b2c x cap_cmim w=42u l=42u
+
+* base feed
+xrb2 vb2 b2c gnd rppd w=0.5u l=1.85u b=0
+
+* wire loads of the short core nets
+xwxdg xdg gnd cparasitic c=5f
+xwxdv xdv gnd cparasitic c=5f
+xwb2c b2c gnd cparasitic c=5f
+
+.ends stage2

@@ -1,0 +1,1 @@
+"""Measurement code for the LNA24 24.125 GHz low-noise amplifier."""

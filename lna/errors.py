@@ -1,0 +1,6 @@
+class MeasureError(Exception):
+    """A figure could not be measured from the simulation results."""
+
+
+class RawFileError(MeasureError):
+    """A raw file is missing, incomplete or not in ngspice raw format."""

@@ -1,0 +1,79 @@
+import math
+
+import numpy as np
+
+from .errors import MeasureError
+
+MIN_SAMPLES_PER_PERIOD = 64
+
+
+def dbm_to_watt(level_dbm):
+    return 1e-3 * 10.0 ** (level_dbm / 10.0)
+
+
+def check_time(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        raise MeasureError("waveform is complex, a transient waveform is needed")
+    if time.ndim != 1 or time.size < 2 or time.size != values.size:
+        raise MeasureError("waveform needs at least two time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform holds non-finite values")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time points are not in increasing order")
+    return time, values.astype(float)
+
+
+def harmonic_amplitudes(time, values, frequency, cycles, harmonics=(1, 2)):
+    """Peak amplitudes of the given harmonics over the last whole cycles of the run."""
+    time, values = check_time(time, values)
+    if frequency <= 0:
+        raise MeasureError(f"tone frequency must be positive, got {frequency}")
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles}")
+    cycles = int(cycles)
+    stop = time[-1]
+    start = stop - cycles / frequency
+    if start < time[0]:
+        raise MeasureError(
+            f"run of {time[-1] - time[0]:.6g} s is shorter than {cycles} cycles "
+            f"at {frequency:.6g} Hz"
+        )
+
+    window = (time >= start) & (time <= stop)
+    raw_per_period = np.count_nonzero(window) / cycles
+    # resample well above the simulator's own density so the grid adds no error of its own
+    per_period = max(MIN_SAMPLES_PER_PERIOD, 4 * math.ceil(raw_per_period))
+    highest = max(harmonics)
+    if per_period <= 2 * highest:
+        raise MeasureError(f"harmonic {highest} is above the resampled grid's Nyquist limit")
+    count = per_period * cycles
+    grid = start + (stop - start) * np.arange(count) / count
+    uniform = np.interp(grid, time, values)
+
+    phase = 2j * np.pi * np.arange(count) / count
+    amplitudes = {}
+    for harmonic in harmonics:
+        bin_value = np.sum(uniform * np.exp(-phase * harmonic * cycles))
+        amplitudes[harmonic] = 2.0 * abs(bin_value) / count
+    return amplitudes
+
+
+def output_power(amplitude, load):
+    if load <= 0:
+        raise MeasureError(f"load resistance must be positive, got {load}")
+    return amplitude ** 2 / (2.0 * load)
+
+
+def tone_gain_db(amplitude, load, available_dbm):
+    power = output_power(amplitude, load)
+    if power <= 0:
+        raise MeasureError("output tone is zero, gain cannot be computed")
+    return float(10.0 * np.log10(power / dbm_to_watt(available_dbm)))
+
+
+def harmonic_dbc(fundamental, harmonic):
+    if fundamental <= 0 or harmonic <= 0:
+        raise MeasureError("harmonic level is zero, dBc cannot be computed")
+    return float(20.0 * np.log10(harmonic / fundamental))

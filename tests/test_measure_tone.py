@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from lna import tone
+from lna.errors import MeasureError
+
+FREQUENCY = 24.125e9
+PERIOD = 1 / FREQUENCY
+
+
+def jittered_time(periods, per_period=100, seed=1):
+    generator = np.random.default_rng(seed)
+    count = int(periods * per_period)
+    steps = PERIOD / per_period * generator.uniform(0.3, 1.7, count)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def waveform(time, amplitude, h2_dbc=-30.0, offset=0.2):
+    h2 = amplitude * 10 ** (h2_dbc / 20)
+    phase = 2 * np.pi * FREQUENCY * time
+    return offset + amplitude * np.sin(phase + 0.7) + h2 * np.cos(2 * phase - 1.1)
+
+
+def test_known_power_on_uneven_grid():
+    time = jittered_time(37.3)
+    amplitude = 10e-3
+    amplitudes = tone.harmonic_amplitudes(time, waveform(time, amplitude), FREQUENCY, 20)
+    assert amplitudes[1] == pytest.approx(amplitude, rel=1e-3)
+
+    # 10 mV peak into 50 ohm is 1 uW, -30 dBm, so 10 dB above -40 dBm
+    expected = 10 * np.log10((amplitude ** 2 / 100) / 1e-7)
+    assert expected == pytest.approx(10.0, abs=1e-9)
+    assert tone.tone_gain_db(amplitudes[1], 50, -40) == pytest.approx(expected, abs=0.01)
+
+
+def test_double_amplitude_reads_six_db_more():
+    time = jittered_time(30)
+    single = tone.harmonic_amplitudes(time, waveform(time, 5e-3), FREQUENCY, 20)
+    double = tone.harmonic_amplitudes(time, waveform(time, 10e-3), FREQUENCY, 20)
+    difference = tone.tone_gain_db(double[1], 50, -40) - tone.tone_gain_db(single[1], 50, -40)
+    assert difference == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+def test_second_harmonic_level():
+    time = jittered_time(25)
+    for level in (-30.0, -45.0):
+        amplitudes = tone.harmonic_amplitudes(time, waveform(time, 8e-3, level), FREQUENCY, 20)
+        assert tone.harmonic_dbc(amplitudes[1], amplitudes[2]) == pytest.approx(level, abs=0.05)
+
+
+def test_load_and_source_power_scale():
+    assert tone.tone_gain_db(10e-3, 100, -40) == pytest.approx(10 - 10 * np.log10(2), abs=1e-9)
+    assert tone.tone_gain_db(10e-3, 50, -30) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_run_shorter_than_cycles_fails():
+    time = jittered_time(10)
+    with pytest.raises(MeasureError, match="shorter than 20 cycles"):
+        tone.harmonic_amplitudes(time, waveform(time, 1e-3), FREQUENCY, 20)
+
+
+def test_zero_tone_fails():
+    time = jittered_time(25)
+    amplitudes = tone.harmonic_amplitudes(time, np.zeros_like(time), FREQUENCY, 20)
+    with pytest.raises(MeasureError):
+        tone.tone_gain_db(amplitudes[1], 50, -40)
