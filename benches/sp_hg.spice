@@ -5,22 +5,16 @@ sp_hg: S-parameters in high gain, 1 to 60 GHz
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../design/lna.spice
 
-vvcc vcc 0 {vdd}
-vvddl vddl 0 {vddl}
-iiref 0 iref 100u
-ven en0 0 {vddl}
-ren en0 en 1k
-vlg lg0 0 0
-rlg lg0 lowgain 1k
-xdut rfin rfout vcc vddl iref en lowgain 0 lna
-cload rfout 0 30f
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.param lowgain_on = 0
+.include fixture.spice
 
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* 25 MHz steps put 23.9, 24.125 and 24.35 GHz on the grid
 .control
-sp lin 591 1e9 60e9
-write sp_hg.raw
+sp lin 2361 1e9 60e9
+write sp_hg.raw s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end

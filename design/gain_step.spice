@@ -2,14 +2,14 @@
 
 .subckt gain_step b1 lowgain gnd
 
-* coupling to the shunt
-xcgs b1 ns cap_cmim w=10u l=10u
+* coupling, 0.6 pF is 11 ohm at 24 GHz
+xcgs b1 ns cap_cmim w=20u l=20u
 
-* shunt sets the step
-xrgs ns nsw gnd rppd w=2u l=1u b=0
+* shunt, about 6 ohm; with the switch about 26 ohm at the base gives the 11 dB step
+xrgs ns nsw gnd rppd w=50u l=1u b=0
 
-* switch, on resistance well below the shunt
-xmsw nsw ng gnd gnd sg13_lv_nmos w=20u l=0.13u ng=10
+* switch, 20 ohm on and 25 fF off; wider costs noise figure in high gain
+xmsw nsw ng gnd gnd sg13_lv_nmos w=32u l=0.13u ng=16
 
 * holds the switch node at ground while the switch is off
 xrpd nsw gnd gnd rppd w=0.5u l=20u b=0

@@ -8,16 +8,16 @@
 xcore b1 b1c e1 e1l c1 x e2 b2 b2c c2 rfout vcc gnd vddl iref en lowgain lna_core
 
 * base transformer T1, primary to ground
-xt1 rfin gnd b1 b1c xfmr lp=292p lsec=472p
+xt1 rfin gnd b1 b1c xfmr lp=246p lsec=378p
 
 * emitter coil, sets the real part of the input with Q1's fT
-xle e1 e1l coil l=61p
+xle e1 e1l coil l=68p
 
 * DTC T2: primary from X to the first collector, secondaries to Q2's emitter and base in anti-phase
-xt2 x c1 x e2 b2 b2c xfmr3 lp=171p lsec=113p lter=49p
+xt2 x c1 x e2 b2 b2c xfmr3 lp=171p lsec=107p lter=95p
 
 * collector coil, resonates the collector with the mixer input
-xlc c2 vcc coil l=582p
+xlc c2 vcc coil l=609p
 
 * wire loads of the nets between core and coils
 xwb1 b1 gnd cparasitic c=15f

@@ -2,8 +2,8 @@
 
 .subckt output_match c2 rfout vcc gnd
 
-* DC block, 1 pF; Lc alone sets the collector load with the mixer input
-xcdc c2 rfout cap_cmim w=26u l=26u
+* DC block, 1.2 pF, near a short at 24 GHz; Lc alone tunes the collector with the mixer input
+xcdc c2 rfout cap_cmim w=28u l=28u
 
 * supply bypass at the cold end of Lc
 xcvcc vcc gnd cap_cmim w=60u l=60u
