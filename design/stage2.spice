@@ -16,8 +16,8 @@ xcdg xdg gnd cap_cmim w=60u l=60u
 xrdv x xdv gnd rppd w=4u l=0.5u b=0
 xcdv xdv vcc cap_cmim w=60u l=60u
 
-* cold end of the base winding, returned to X to keep Q2's base loop local
-xcb2 b2c x cap_cmim w=42u l=42u
+* cold end of the base winding, to ground: a stiff base lets Q2 follow Q1 at every enable edge
+xcb2 b2c gnd cap_cmim w=42u l=42u
 
 * base feed
 xrb2 vb2 b2c gnd rppd w=0.5u l=1.85u b=0
