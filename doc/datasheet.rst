@@ -1,0 +1,78 @@
+LNA24 datasheet
+===============
+
+LNA24 is a 24.125 GHz low-noise amplifier on IHP SG13G2 for the receive path of a wearable vital-sign radar patch. It drives a mixer input of 50 ohm with 30 fF and offers a high-gain mode and a low-gain mode for strong leakage and chest reflections.
+
+Circuit
+-------
+
+Two npn13G2 common-emitter stages are stacked on one bias current of 4.5 mA, so the second stage reuses the first stage's current. Q1, at the bottom, is matched to 50 ohm through the base transformer T1 and the emitter coil Le. Its collector drives the three-winding transformer T2: the primary runs from X to Q1's collector, one secondary from X to Q2's emitter and one from Q2's base to its bypassed cold end, with the two secondaries in anti-phase so that Q2's base-emitter swing is the sum of both. The collector coil Lc and a 1.2 pF DC block tune Q2's collector to the mixer input.
+
+At DC Q1 is the current sink set by the mirror, and Q2 is an emitter follower whose base sits at VB2, so X sits one Vbe below VB2. Q2's base cold end is bypassed to ground, which keeps the follower stiff at the enable edges. Every bypass at X is split equally between GND and VCC, so X follows a supply ramp.
+
+The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low or VDDL is missing.
+
+The low-gain mode switches a 0.6 pF capacitor, a 6 ohm rppd and a 32 um sg13_lv switch from Q1's base to ground, which lowers the gain by about 11 dB.
+
+The coils are lumped models outside the drawn core. Each winding has a quality factor of 12 at 24.125 GHz from a DC resistance and one skin-effect rung whose loss rises with frequency, windings of one transformer couple with k = 0.7 at 24.125 GHz, and every winding end carries an estimated shunt capacitance of 8 fF. No coupling between separate coils is modelled.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - kind
+     - range
+     - function
+   * - RFIN
+     - RF input
+     - 50 ohm
+     - DC grounded through T1's primary
+   * - RFOUT
+     - RF output
+     - 50 ohm with 30 fF
+     - AC coupled
+   * - VCC
+     - supply
+     - 2.4 to 2.6 V, ramp of 100 ns or slower
+     - stack and bias
+   * - GND
+     - ground
+     -
+     - substrate, emitters and bypasses
+   * - IREF
+     - bias input
+     - 100 uA into the pin
+     - sets the stack current
+   * - VDDL
+     - logic supply
+     - 1.08 to 1.32 V
+     - EN decode, a few uA
+   * - EN
+     - logic input
+     - 0 or VDDL
+     - high turns the amplifier on
+   * - LOWGAIN
+     - logic input
+     - 0 or VDDL
+     - high selects the low-gain mode
+
+Measurement conventions
+-----------------------
+
+S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles.
+
+RESULTS
+
+Figures
+-------
+
+.. image:: figures/sparameters_tt.png
+
+.. image:: figures/stability_tt.png
+
+.. image:: figures/sequence_tt.png
+
+The plots are written by ``make figures`` (``python3 -m lna.figures``) from a typical-corner run of the schematic.

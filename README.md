@@ -1,0 +1,58 @@
+# LNA24
+
+LNA24 is a 24.125 GHz low-noise amplifier for the receive path of a wearable vital-sign radar patch, built as hard IP on IHP SG13G2. Two npn13G2 common-emitter stages are stacked on one bias current of 4.5 mA. The first collector drives the second stage through a double-transformer coupling (DTC): the collector coil is the primary, and two secondaries drive the second base and the second emitter in anti-phase. The node between the stages (X) is bypassed to both rails and sits near half the supply, so no HBT sees more than 1.5 V collector-emitter. A switched rppd shunt at the first base gives a low-gain mode, and a beta-helper HBT mirror sets the stack current from the host's 100 uA reference.
+
+## Block diagram
+
+```
+          T1 (base transformer)              T2 (DTC, three windings)              Lc
+ RFIN ─┬─ Lp ║ Ls ─┬─ B1 ─┤Q1├─ C1 ─ Lp2 ─┬─ X ─┬─ Ls2 ─ E2 ─┤Q2├─ C2 ─ Lc ─ VCC
+       │           │      │ E1             │     │              │ B2       │
+      GND          │     Le               CX    │             Lg2        CDC ─ RFOUT
+                   │      │           (GND and VCC)             │            (50 ohm || 30 fF)
+        gain step ─┘   RE1 ║ CE1                  └─ X sink    B2C ─ rppd ─ VB2
+   (cmim, rppd, sg13_lv switch)                                  │
+                B1C (cold end of Ls) ─ rppd ─ VB1              C to GND
+ IREF, EN, VDDL ─ bias (beta-helper mirror, VB2 string, X hold divider, enable sequencing)
+```
+
+The coils are lumped models (Q of 12 at 24.125 GHz from an RL ladder, k = 0.7 within each transformer) outside the drawn core. The core `lna_core` holds every active part of the five blocks.
+
+| file | block |
+|---|---|
+| design/input_stage.spice | Q1 (two Nx=6), emitter ballast RE1 with its RF bypass, base feed and cold-end bypass |
+| design/gain_step.spice | cap_cmim, rppd shunt and sg13_lv switch at the first base |
+| design/stage2.spice | Q2 (two Nx=4), CX and the damped bypass at X, both split to GND and VCC, base feed |
+| design/output_match.spice | DC block into the mixer load and the supply bypass |
+| design/bias.spice | beta-helper mirror, VB2 string, X hold divider, enable sequencing |
+| design/coils.spice | lumped coils and transformers |
+| design/lna_core.spice | the drawn core |
+| design/lna.spice | top: core, coils and estimated wire loads |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools and set-up
+
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Python 3.11 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. The Python packages are numpy and scikit-rf (with pytest for the tests), installed by the Makefile.
+
+Two commands do all the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make typical` | installs the Python packages and runs every bench of the amplifier at the typical corner through `signoff sim` |
+| `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
+
+Other targets are `make signoff` (the whole sign-off run over corners and mismatch, as CI runs it), `make figures` (the datasheet plots from a typical run) and `make clean`. CI runs `.ci/run`, which calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and its wall time.
+
+## Layout of the project
+
+| folder | holds |
+|---|---|
+| design/ | the circuits, one block a file |
+| benches/ | ngspice testbenches; `fixture.spice` holds the supplies, logic drive and mixer load shared by the RF benches |
+| lna/ | measurement code (raw reader, S-parameters and mu, noise figure, tone gain, dc figures) and the plot generator |
+| tests/ | pytest tests with known answers; tests/cases/ holds their decks, tests/faults/ the planted faults |
+| signoff/ | lna.toml, the copy of the locked limits and the pending list |
+| doc/ | datasheet, design review, design failures and figures |
