@@ -18,12 +18,12 @@ Plan review
    * - R1
      - The mirror's reference collector sits at two Vbe whatever the supply, 1.58 V at ff_cold and 1.63 V at ss_cold, above the 1.5 V Vce limit.
      - high
-     - An rppd between the IREF node and the reference collector drops the excess.
+     - A diode-connected npn13G2 between the IREF node and the reference collector takes one Vbe off at every current. The rppd of the plan was tried first and failed during start-up (see the design failures).
      - ``dc.vce_max_v`` over every HBT, rows vce and vce_mismatch, at every corner.
    * - R2
      - With the stack off, X has no defined voltage. With VB2 up, X rises towards the supply; with VB2 down, X floats near ground and Q2 sees the whole supply.
      - high
-     - VB2 is turned off with EN, an always-on rppd divider holds X near VCC/2, and every bypass at X is split between GND and VCC.
+     - VB2 is turned off with EN and held at X by a weak clamp, an always-on rppd divider holds X near VCC/2, and every bypass at X is split between GND and VCC. Q2's base bypass returns to ground and is balanced by an equal capacitor from VB2 to VCC.
      - The dc bench sequence (VCC ramp with EN low, EN before IREF, disabled), row vce.
    * - R3
      - A mirror ratio of 45 cannot come from emitter area. An IREF times R offset makes the stack current fall with temperature and its mismatch about 12 % sigma.
@@ -43,7 +43,7 @@ Plan review
    * - R6
      - The helper HBT's current follows its current gain, so its collector drop cannot suit both ff_hot and ss_hot, and start-up is slow at ss_hot.
      - medium
-     - An rppd bleed of about 30 uA on the helper's emitter and a collector rppd sized for that current.
+     - A 100 uA rppd bleed on the large helper's emitter and a collector rppd sized for that current. A second, small helper drives the reference's base.
      - Rows startup (``dc.t_on_ns``) and vce at every corner.
    * - R7
      - t_on measured against the disabled end state is the whole enabled interval.
@@ -91,5 +91,5 @@ Later cases
    * - S3
      - At constant stack current gm rises by 1.41 from 85 C to -20 C, which could use up the low-gain window.
      - medium
-     - See the datasheet for the figures of sp_hg and sp_lg at the hot and cold corners.
-     - Rows gain_hg and gain_lg at every corner.
+     - None. The temperature part is 1.4 dB, not 3 to 6 dB: sp_hg at tt gives 17.5 dB at -20 C and 16.1 dB at 85 C, because Le and the match take out most of the rise of gm. The low-gain mode stays at 5.6 dB (ss_hot) and 6.5 dB (ff_cold), inside its window. IREF stays a constant 100 uA, which keeps compression in the cold. The high-gain spread over corners (14.7 to 18.7 dB) comes mainly from the process corners and is open.
+     - ``signoff sim signoff/lna.toml sp_hg --corner tt --at temp=-20`` and ``temp=85``; sp_hg and sp_lg at ss_hot and ff_cold. Rows gain_hg and gain_lg at every corner.

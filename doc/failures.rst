@@ -26,14 +26,29 @@ With one reference emitter at 100 uA against 375 uA per emitter in Q1, the refer
 Idle helper at the full supply
 ------------------------------
 
-The helpers' collectors hung on resistors to VCC. With no current, during the supply ramp and while IREF was late, each sat at VCC with its emitter at ground. The helpers' supply is now a switched rail that is up only while the mirror runs.
+The helpers' collectors hung on resistors to VCC. With no current, during the supply ramp and while IREF was late, each sat at VCC with its emitter at ground. The helpers' supply is now a rail that is up only while EN is high and the reference current is present. The small helper's collector resistor returns to the large helper's collector, which collapses whenever VB1 is pulled down.
+
+Reference at two Vbe during start-up
+------------------------------------
+
+With an rppd between the IREF node and the reference collector, the reference passed through about 2 Vbe (1.6 V at cold, 1.77 V in the dc bench) while its current was still small at IREF arrival and at the EN edge. A slower start does not help, because the rppd drops nothing at small current. A diode-connected npn13G2 replaces the rppd and takes one Vbe off at every current, so the reference sits at 0.7 to 1.07 V.
 
 Q2 lifting X while IREF is late
 -------------------------------
 
-With VB2 following EN alone, Q2 lifted X to VB2 less one Vbe at 20 uA, about 1.6 V at ff_hot, while Q1 had no current. The enabled state without IREF is now held by a switched sink at X, and the order of the enable edges is set as described in the datasheet.
+With VB2 following EN alone and the stack off, Q2 lifted X to VB2 less one Vbe at a few microamperes, about 1.6 V at ff_hot. X now sits near VCC/2 + 0.03 V when enabled, and a 200 uA sink at X, switched with VB2, keeps Q2 conducting while Q1 is off, so X rises by only about Vt ln(23).
 
 Stack overshoot at the enable edges
 -----------------------------------
 
-Q1 turned on in about 6 ns while Q2's base, bypassed to X through 2.7 pF behind 1 kohm, followed X down. X carries about 16 pF, so the 4.5 mA imbalance pulled it to 0.66 V and Q2 saw 1.86 V. At EN fall the opposite happened and Q1 saw up to 1.8 V. Q2's base bypass now returns to ground, so Q2 acts as a stiff follower at any edge, and the bias raises VB2 before Q1 turns on and drops it after Q1 turns off.
+Q1 turned on in about 6 ns while Q2's base, bypassed to X through 2.7 pF behind 1 kohm, followed X down. X carries about 16 pF, so the 4.5 mA imbalance pulled it to 0.66 V and Q2 saw 1.86 V. At EN fall the opposite happened and Q1 saw up to 1.8 V. Q2's base bypass now returns to ground, so Q2 acts as a stiff follower at any edge. Three enable nodes order the edges: VB2 and the sink come on at once and go off about 60 ns after EN falls, the helper rail drops at once, and the reference dump follows about 80 ns later, so the mirror starts after VB2 is up and collapses after the rail has dropped.
+
+Sink pulling X down before VB2
+------------------------------
+
+With the sink switched together with VB2, Q2 saw 1.47 V at EN rise, because the sink pulled X down before VB2 had risen. The sink's gate now comes on about 15 ns after VB2 through an RC and goes off at once.
+
+X low during a fast supply ramp
+-------------------------------
+
+While off, the VB2 clamp hangs Q2's 2.7 pF base bypass to ground on X, so X ramped at 0.43 of VCC and Q2 saw 1.48 V at ff. A 2.7 pF capacitor from VB2 to VCC balances it. The clamp itself is weak (a few uA), because at full strength it dumped VB2's bypass charge into X when VB2 switched off and Q1 saw 1.49 V.

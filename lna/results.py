@@ -1,0 +1,86 @@
+"""Results tables for the README and the datasheet, from a signoff run's values.csv."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+
+
+def load(values_path, limits_path):
+    with open(limits_path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    values = {}
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append(record)
+    return rows, values
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    unit = row.get("unit", "")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def worst(row, records):
+    numbers = [(float(record["value"]), record["where"]) for record in records]
+    if "min" in row and "max" not in row:
+        return min(numbers)
+    if "max" in row and "min" not in row:
+        return max(numbers)
+    centre = (row["min"] + row["max"]) / 2
+    return max(numbers, key=lambda pair: abs(pair[0] - centre))
+
+
+def summary(rows, values):
+    lines = ["| row | figure | limit | typical | worst (where) | from |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        records = values.get(row["name"], [])
+        kind = "stretch" if row.get("stretch") else "binding"
+        if not records:
+            lines.append(f"| {row['name']} ({kind}) | {row['figure']} | {limit_text(row)} | not measured | | |")
+            continue
+        typical = [r for r in records if r["where"] == "tt"]
+        typical_text = f"{float(typical[0]['value']):.5g}" if typical else ""
+        value, where = worst(row, records)
+        netlists = sorted({r["netlist"] for r in records})
+        lines.append(f"| {row['name']} ({kind}) | {row['figure']} | {limit_text(row)} | {typical_text} "
+                     f"| {value:.5g} ({where}) | {', '.join(netlists)} |")
+    return "\n".join(lines)
+
+
+def corners(rows, values):
+    lines = ["| row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for row in rows:
+        records = {r["where"]: r for r in values.get(row["name"], []) if r["where"] in CORNERS}
+        if not records or row.get("samples"):
+            continue
+        cells = [f"{float(records[c]['value']):.5g}" if c in records else "" for c in CORNERS]
+        lines.append(f"| {row['name']} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.results", description=__doc__)
+    parser.add_argument("table", choices=["summary", "corners"])
+    parser.add_argument("--values", default="build/signoff/lna/spec/values.csv")
+    parser.add_argument("--limits", default="signoff/lna.limits.toml")
+    arguments = parser.parse_args(argv)
+    for path in (arguments.values, arguments.limits):
+        if not Path(path).is_file():
+            print(f"results: no file {path}", file=sys.stderr)
+            return 1
+    rows, values = load(arguments.values, arguments.limits)
+    print(summary(rows, values) if arguments.table == "summary" else corners(rows, values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
