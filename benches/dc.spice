@@ -15,10 +15,8 @@ xdut rfin rfout vcc vddl iref en lowgain 0 lna
 vvcc vcc 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 2u 0 2.1u {vddl})
 
-* reference current: present during the ramp, removed at 3 us, back at 5 us,
-* lost for 300 ns at 14.3 us while the amplifier is enabled
-iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 5u 0 5.01u {iref_ua*1u}
-+ 14.3u {iref_ua*1u} 14.31u 0 14.6u 0 14.61u {iref_ua*1u})
+* reference current: present during the ramp, removed at 3 us, back at 5 us
+iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 5u 0 5.01u {iref_ua*1u})
 
 * EN: high at 3.5 us, low at 7 us, high at 10 us (t_on edge), low at 15 us
 ven en0 0 pwl(0 0 3.5u 0 3.50005u {vddl} 7u {vddl} 7.00005u 0

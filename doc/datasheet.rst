@@ -44,7 +44,7 @@ Ports
      - substrate, emitters and bypasses
    * - IREF
      - bias input
-     - 100 uA into the pin
+     - 100 uA into the pin, present whenever EN is high
      - sets the stack current
    * - VDDL
      - logic supply

@@ -52,3 +52,14 @@ X low during a fast supply ramp
 -------------------------------
 
 While off, the VB2 clamp hangs Q2's 2.7 pF base bypass to ground on X, so X ramped at 0.43 of VCC and Q2 saw 1.48 V at ff. A 2.7 pF capacitor from VB2 to VCC balances it. The clamp itself is weak (a few uA), because at full strength it dumped VB2's bypass charge into X when VB2 switched off and Q1 saw 1.49 V.
+
+IREF lost while enabled (open)
+------------------------------
+
+When IREF is removed for 300 ns while EN is high (bench dc_iref_loss), the reference keeps sinking about 100 uA from the IREF node, so the helpers cut off within about 1 ns while VB1 lags by about 26 ns behind its bleed and the 2.65 pF base bypass. The large helper's collector follows the rail, and with its base left open it settles near its open-base breakdown: 1.74 V at tt and 1.89 V at ff_hot against the 1.5 V limit. Three fixes were tried with the dc_iref_loss state at tt:
+
+1. A 1 Mohm pull-down on the IREF node removed the self-biased state, but the node then collapsed with the rail still up, and both helpers reached 2.44 V.
+2. A higher turn-off threshold for the rail (a diode-connected npn13G2 below the rail's gate switch, or its gate moved to rb or VB1) stopped the bias from starting: with the rail off, IREF flows only into the helpers' bases and the IREF node sticks at 1.43 V.
+3. The rail's gate on rb, a 4 pF capacitor on the IREF node and an hv switch that hangs the helpers' collectors on X while the rail is off passed the loss itself (helper B 1.28 V, helper A 1.01 V), but put Q2 at 1.81 V in the off states and helper A at 1.40 V with EN high and no IREF.
+
+The case stays open in ``signoff/pending`` with its figure, and the datasheet requires IREF to be present whenever EN is high.

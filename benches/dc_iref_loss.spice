@@ -1,0 +1,41 @@
+dc_iref_loss: reference current lost for 300 ns while enabled
+
+.lib cornerHBT.lib hbt_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../design/lna.spice
+
+.param iref_ua = 100
+
+xdut rfin rfout vcc vddl iref en lowgain 0 lna
+
+* supplies
+vvcc vcc 0 pwl(0 0 100n {vdd})
+vvddl vddl 0 pwl(0 0 100n {vddl})
+
+* reference current lost from 3 us to 3.3 us
+iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 3.3u 0 3.31u {iref_ua*1u})
+
+* EN: high at 1 us, low at 5 us
+ven en0 0 pwl(0 0 1u 0 1.00005u {vddl} 5u {vddl} 5.00005u 0)
+ren en0 en 1k
+rlg lowgain 0 1k
+
+* ports
+rsrc rfin 0 50
+rload rfout 0 50
+cload rfout 0 30f
+
+.control
+save v(vcc) v(vddl) v(iref) i(vvcc) i(vvddl) @iiref[current]
+save v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.e2) v(xdut.x)
+save v(xdut.xcore.xbias.cr) v(xdut.xcore.xbias.er)
+save v(xdut.xcore.xbias.ca) v(xdut.xcore.xbias.rb)
+save v(xdut.xcore.xbias.cb) v(xdut.xcore.vb1)
+save v(xdut.xcore.vb2) v(xdut.xcore.xbias.vd) v(xdut.xcore.xbias.vm)
+tran 0.5n 6u 0 1n
+write dc_iref_loss.raw
+.endc
+.end
