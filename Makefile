@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
-BENCHES = dc sp_hg sp_lg noise_hg tran
+BENCHES = dc dc_iref_loss sp_hg sp_lg noise_hg tran
 
 .PHONY: deps test typical figures signoff clean
 
