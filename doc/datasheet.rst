@@ -64,7 +64,163 @@ Measurement conventions
 
 S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles.
 
-RESULTS
+Results
+-------
+
+The figures come from ``signoff run signoff/lna.toml`` on the schematic (the core is not drawn yet) and are written by ``python3 -m lna.results corners`` and ``python3 -m lna.results extras`` from that run. Rows of the specification at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - gain_hg
+     - 16.901
+     - 14.68
+     - 16.283
+     - 17.427
+     - 18.723
+   * - nf_hg
+     - 2.8654
+     - 3.6144
+     - 2.6993
+     - 3.0993
+     - 2.3182
+   * - s11_hg
+     - -19.554
+     - -20.29
+     - -27.917
+     - -12.8
+     - -11.229
+   * - mu_hg
+     - 1.0102
+     - 1.0121
+     - 1.012
+     - 1.0084
+     - 1.0084
+   * - mu_lg
+     - 1.0102
+     - 1.0121
+     - 1.012
+     - 1.0084
+     - 1.0084
+   * - gain_lg
+     - 5.8165
+     - 5.6474
+     - 6.3063
+     - 6.0445
+     - 6.5573
+   * - pdc
+     - 12.923
+     -
+     -
+     -
+     -
+   * - vce
+     - 1.3682
+     - 1.3302
+     - 1.2948
+     - 1.4485
+     - 1.4174
+   * - function_tt
+     - 16.861
+     -
+     -
+     -
+     -
+   * - function
+     - 16.861
+     - 14.636
+     - 16.24
+     - 17.39
+     - 18.687
+   * - startup
+     - 117.36
+     - 134.93
+     - 124.11
+     - 109.77
+     - 102.73
+   * - nf_typical
+     - 2.8654
+     -
+     -
+     -
+     -
+
+mu is least at 1 GHz, where both ports reflect nearly all power, and lies near 1.1 from 5 to 60 GHz at tt (see the stability plot). The compression rows (ip1db_hg, ip1db_lg), the model's agreement (model_gain) and the stretch row iip3 come from the stage model, which is not built yet. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 lies between 16.67 and 17.02 dB and the highest Vce is 1.376 V. The stretch noise figure of 3.5 dB at typical is met (2.87 dB).
+
+Bench figures that no row of the specification judges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - dc.vx_v
+     - V
+     - 1.2557
+     - 1.1564
+     - 1.1802
+     - 1.3315
+     - 1.335
+   * - dc.istack_ma
+     - mA
+     - 4.5058
+     - 4.4838
+     - 4.4461
+     - 4.5741
+     - 4.5384
+   * - dc.idis_ua
+     - uA
+     - 20.705
+     - 17.968
+     - 18.157
+     - 23.99
+     - 24.027
+   * - dc.vce_max_v
+     - V
+     - 1.3682
+     - 1.3302
+     - 1.2948
+     - 1.4485
+     - 1.4174
+   * - dc_iref_loss.vce_max_v
+     - V
+     - 1.7433
+     - 1.7875
+     - 1.7411
+     - 1.8897
+     - 1.6999
+   * - tran.gain_lg_db
+     - dB
+     - 5.7881
+     - 5.6207
+     - 6.2778
+     - 6.0163
+     - 6.5253
+   * - tran.gain_hg_db_h2_dbc
+     - dBc
+     - -47.827
+     - -49.403
+     - -50.049
+     - -45.763
+     - -46.658
+
+``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. ``dc_iref_loss.vce_max_v`` is the IREF loss while enabled, which is not supported yet (see the IREF port). The disabled supply current (``dc.idis_ua``) is 24 uA at most, the stack current holds within 4.45 to 4.57 mA, and X stays within VCC/2 + 0.1 V +/- 0.15 V.
+
+Area
+----
+
+The core is not drawn yet, so the area is not known.
 
 Figures
 -------

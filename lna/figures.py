@@ -29,6 +29,19 @@ def sparameters(bench):
     return SParameters.from_plot(plot)
 
 
+def finish(figure, axes, path, title, ylabel, ylim):
+    axes.set_xlim(1, 60)
+    axes.set_ylim(*ylim)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.4)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_gain(out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for bench, label in (("sp_hg", "high gain"), ("sp_lg", "low gain")):
@@ -37,16 +50,8 @@ def plot_gain(out):
         axes.plot(ghz, db20(data.s[:, 1, 0]), label=f"S21, {label}")
         axes.plot(ghz, db20(data.s[:, 0, 0]), "--", label=f"S11, {label}")
     axes.axvspan(23.9, 24.35, color="0.85")
-    axes.set_xlim(1, 60)
-    axes.set_ylim(-30, 25)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("dB")
-    axes.set_title("S-parameters at tt, schematic, into 50 ohm with 30 fF")
-    axes.grid(True, alpha=0.4)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "sparameters_tt.png")
-    plt.close(figure)
+    finish(figure, axes, out / "sparameters_tt.png",
+           "S-parameters at tt, schematic, into 50 ohm with 30 fF", "dB", (-30, 25))
 
 
 def plot_stability(out):
@@ -55,16 +60,7 @@ def plot_stability(out):
         data = sparameters(bench)
         axes.plot(data.frequency / 1e9, mu(data.s), label=label)
     axes.axhline(1.0, color="k", linewidth=0.8)
-    axes.set_xlim(1, 60)
-    axes.set_ylim(0.95, 1.3)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("mu")
-    axes.set_title("stability factor mu at tt, schematic")
-    axes.grid(True, alpha=0.4)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "stability_tt.png")
-    plt.close(figure)
+    finish(figure, axes, out / "stability_tt.png", "stability factor mu at tt, schematic", "mu", (0.95, 1.3))
 
 
 def plot_sequence(out):

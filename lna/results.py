@@ -67,9 +67,45 @@ def corners(rows, values):
     return "\n".join(lines)
 
 
+EXTRAS = [
+    ("dc", "vx_v", "V"), ("dc", "istack_ma", "mA"), ("dc", "idis_ua", "uA"),
+    ("dc", "vce_max_v", "V"), ("dc_iref_loss", "vce_max_v", "V"),
+    ("tran", "gain_lg_db", "dB"), ("tran", "gain_hg_db_h2_dbc", "dBc"),
+]
+
+
+def bench_figures(folder):
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name.strip().isidentifier():
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    pass
+    return figures
+
+
+def extras(runs):
+    lines = ["| figure | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for bench, name, unit in EXTRAS:
+        cells = []
+        for corner in CORNERS:
+            figures = bench_figures(runs / bench / corner)
+            if name not in figures:
+                raise KeyError(f"{bench}.{name} is missing at {corner}")
+            cells.append(f"{figures[name]:.5g}")
+        lines.append(f"| {bench}.{name} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.results", description=__doc__)
-    parser.add_argument("table", choices=["summary", "corners"])
+    parser.add_argument("table", choices=["summary", "corners", "extras"])
     parser.add_argument("--values", default="build/signoff/lna/spec/values.csv")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
     arguments = parser.parse_args(argv)
@@ -78,7 +114,14 @@ def main(argv=None):
             print(f"results: no file {path}", file=sys.stderr)
             return 1
     rows, values = load(arguments.values, arguments.limits)
-    print(summary(rows, values) if arguments.table == "summary" else corners(rows, values))
+    if arguments.table == "extras":
+        try:
+            print(extras(Path(arguments.values).parent))
+        except KeyError as error:
+            print(f"results: {error.args[0]}", file=sys.stderr)
+            return 1
+    else:
+        print(summary(rows, values) if arguments.table == "summary" else corners(rows, values))
     return 0
 
 
