@@ -11,10 +11,10 @@ xrgs ns nsw gnd rppd w=50u l=1u b=0
 * switch, 20 ohm on and 25 fF off; wider costs noise figure in high gain
 xmsw nsw ng gnd gnd sg13_lv_nmos w=32u l=0.13u ng=16
 
-* holds the switch node at ground while the switch is off
+* 10 kohm holds the switch node at ground while the switch is off, far above the shunt
 xrpd nsw gnd gnd rppd w=0.5u l=20u b=0
 
-* gate resistor keeps the gate floating at RF
+* 5 kohm gate resistor, far above the gate's reactance, keeps the gate floating at RF
 xrg lowgain ng gnd rppd w=0.5u l=10u b=0
 
 xwns ns gnd cparasitic c=5f

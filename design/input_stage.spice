@@ -12,7 +12,7 @@ xre1 e1l gnd gnd rppd w=10u l=1.2u b=0
 * RF bypass of the ballast, 2.7 pF is 2.4 ohm at 24 GHz
 xce1 e1l gnd cap_cmim w=42u l=42u
 
-* cold end of the base winding, 2.7 pF to ground
+* cold end of the base winding, 2.7 pF to ground is 2.4 ohm at 24 GHz
 xcb1 b1c gnd cap_cmim w=42u l=42u
 
 * base feed, 1 kohm drops 18 mV of base current; matched by the reference's base rppd

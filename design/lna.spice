@@ -7,6 +7,8 @@
 
 xcore b1 b1c e1 e1l c1 x e2 b2 b2c c2 rfout vcc gnd vddl iref en lowgain lna_core
 
+* coil values come from one tuning at tt of match, noise figure, gain and stability in both modes
+
 * base transformer T1, primary to ground
 xt1 rfin gnd b1 b1c xfmr lp=246p lsec=378p
 

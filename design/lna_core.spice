@@ -14,8 +14,13 @@ xstage2 c2 b2 e2 x b2c vb2 vcc gnd stage2
 xoutput c2 rfout vcc gnd output_match
 xbias vcc gnd vddl iref en vb1 vb2 x bias
 
-* wire loads of the bias lines
+* wire loads of the bias lines and of the nets to the pins
 xwvb1 vb1 gnd cparasitic c=5f
 xwvb2 vb2 gnd cparasitic c=5f
+xwrfout rfout gnd cparasitic c=5f
+xwiref iref gnd cparasitic c=5f
+xwen en gnd cparasitic c=5f
+xwlowgain lowgain gnd cparasitic c=5f
+xwvddl vddl gnd cparasitic c=5f
 
 .ends lna_core

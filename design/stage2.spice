@@ -6,11 +6,12 @@
 xq2a c2 b2 e2 gnd npn13G2 Nx=4
 xq2b c2 b2 e2 gnd npn13G2 Nx=4
 
-* CX split equally to ground and to VCC, so that X follows a supply ramp
+* CX split equally to ground and to VCC, so that X follows a supply ramp; 2 x 2.4 pF is 1.4 ohm at 24 GHz
 xcxg x gnd cap_cmim w=40u l=40u
 xcxv x vcc cap_cmim w=40u l=40u
 
-* damped second bypass, also split; the rppd damps the CX loop below a few GHz
+* damped second bypass, also split: about 40 ohm in series with 5.4 pF damps the CX loop
+* below a few GHz and leaves X alone at 24 GHz
 xrdg x xdg gnd rppd w=4u l=0.5u b=0
 xcdg xdg gnd cap_cmim w=60u l=60u
 xrdv x xdv gnd rppd w=4u l=0.5u b=0
@@ -19,7 +20,7 @@ xcdv xdv vcc cap_cmim w=60u l=60u
 * cold end of the base winding, to ground: a stiff base lets Q2 follow Q1 at every enable edge
 xcb2 b2c gnd cap_cmim w=42u l=42u
 
-* base feed
+* base feed, 1 kohm drops at most 32 mV of Q2's base current
 xrb2 vb2 b2c gnd rppd w=0.5u l=1.85u b=0
 
 * wire loads of the short core nets

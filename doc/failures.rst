@@ -36,7 +36,7 @@ With an rppd between the IREF node and the reference collector, the reference pa
 Q2 lifting X while IREF is late
 -------------------------------
 
-With VB2 following EN alone and the stack off, Q2 lifted X to VB2 less one Vbe at a few microamperes, about 1.6 V at ff_hot. X now sits near VCC/2 + 0.03 V when enabled, and a 200 uA sink at X, switched with VB2, keeps Q2 conducting while Q1 is off, so X rises by only about Vt ln(23).
+With VB2 following EN alone and the stack off, Q2 lifted X to VB2 less one Vbe at a few microamperes, about 1.6 V at ff_hot. X now sits near VCC/2 + 0.03 V when enabled, and a 200 uA sink at X, switched with VB2, keeps Q2 conducting while Q1 is off, so X rises by only about Vt ln(23). At first, with a 100 uA sink and VX near VCC/2 + 0.1 V, Q1 still reached 1.49 to 1.53 V at the ff corners in that state. VX was moved down, the sink raised to 200 uA, and the VB2 string raised to 200 uA, which halves its source resistance so that Q2's base current moves VX less between the beta corners.
 
 Stack overshoot at the enable edges
 -----------------------------------
