@@ -79,41 +79,41 @@ The figures come from ``signoff run signoff/lna.toml`` on the schematic (the cor
      - ff_hot
      - ff_cold
    * - gain_hg
-     - 16.901
-     - 14.68
-     - 16.283
-     - 17.427
-     - 18.723
+     - 16.864
+     - 14.629
+     - 16.233
+     - 17.402
+     - 18.698
    * - nf_hg
-     - 2.8654
-     - 3.6144
-     - 2.6993
-     - 3.0993
-     - 2.3182
+     - 2.8663
+     - 3.6154
+     - 2.7001
+     - 3.1002
+     - 2.319
    * - s11_hg
-     - -19.554
-     - -20.29
-     - -27.917
-     - -12.8
-     - -11.229
+     - -19.549
+     - -20.308
+     - -27.965
+     - -12.802
+     - -11.231
    * - mu_hg
      - 1.0102
-     - 1.0121
+     - 1.012
      - 1.012
      - 1.0084
      - 1.0084
    * - mu_lg
      - 1.0102
-     - 1.0121
+     - 1.012
      - 1.012
      - 1.0084
      - 1.0084
    * - gain_lg
-     - 5.8165
-     - 5.6474
-     - 6.3063
-     - 6.0445
-     - 6.5573
+     - 5.7803
+     - 5.5967
+     - 6.256
+     - 6.0211
+     - 6.5343
    * - pdc
      - 12.923
      -
@@ -127,31 +127,31 @@ The figures come from ``signoff run signoff/lna.toml`` on the schematic (the cor
      - 1.4485
      - 1.4174
    * - function_tt
-     - 16.861
+     - 16.823
      -
      -
      -
      -
    * - function
-     - 16.861
-     - 14.636
-     - 16.24
-     - 17.39
-     - 18.687
+     - 16.823
+     - 14.585
+     - 16.188
+     - 17.365
+     - 18.662
    * - startup
-     - 117.36
-     - 134.93
-     - 124.11
-     - 109.77
-     - 102.73
+     - 117.4
+     - 134.95
+     - 124.06
+     - 109.79
+     - 102.75
    * - nf_typical
-     - 2.8654
+     - 2.8663
      -
      -
      -
      -
 
-mu is least at 1 GHz, where both ports reflect nearly all power, and lies near 1.1 from 5 to 60 GHz at tt (see the stability plot). The compression rows (ip1db_hg, ip1db_lg), the model's agreement (model_gain) and the stretch row iip3 come from the stage model, which is not built yet. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 lies between 16.67 and 17.02 dB and the highest Vce is 1.376 V. The stretch noise figure of 3.5 dB at typical is met (2.87 dB).
+mu is least at 1 GHz, where both ports reflect nearly all power, and lies near 1.1 from 5 to 60 GHz at tt (see the stability plot). The compression rows (ip1db_hg, ip1db_lg), the model's agreement (model_gain) and the stretch row iip3 come from the stage model, which is not built yet. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 lies between 16.63 and 16.98 dB and the highest Vce is 1.376 V. The stretch noise figure of 3.5 dB at typical is met (2.87 dB).
 
 Bench figures that no row of the specification judges:
 
@@ -195,25 +195,25 @@ Bench figures that no row of the specification judges:
      - 1.4174
    * - dc_iref_loss.vce_max_v
      - V
-     - 1.7433
-     - 1.7875
-     - 1.7411
-     - 1.8897
-     - 1.6999
+     - 1.7226
+     - 1.765
+     - 1.7371
+     - 1.8791
+     - 1.686
    * - tran.gain_lg_db
      - dB
-     - 5.7881
-     - 5.6207
-     - 6.2778
-     - 6.0163
-     - 6.5253
+     - 5.7511
+     - 5.5692
+     - 6.2266
+     - 5.9922
+     - 6.5017
    * - tran.gain_hg_db_h2_dbc
      - dBc
-     - -47.827
-     - -49.403
-     - -50.049
-     - -45.763
-     - -46.658
+     - -48.121
+     - -49.714
+     - -50.367
+     - -46.033
+     - -46.933
 
 ``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. ``dc_iref_loss.vce_max_v`` is the IREF loss while enabled, which is not supported yet (see the IREF port). The disabled supply current (``dc.idis_ua``) is 24 uA at most, the stack current holds within 4.45 to 4.57 mA, and X stays within VCC/2 + 0.1 V +/- 0.15 V.
 

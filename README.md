@@ -35,26 +35,26 @@ Every figure below comes from the schematic: the core is not drawn yet, and the 
 
 | row | figure | limit | typical | worst (where) | from |
 |---|---|---|---|---|---|
-| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 16.901 | 14.68 (ss_hot) | schematic |
-| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 2.8654 | 3.6144 (ss_hot) | schematic |
-| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -19.554 | -11.229 (ff_cold) | schematic |
+| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 16.864 | 14.629 (ss_hot) | schematic |
+| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 2.8663 | 3.6154 (ss_hot) | schematic |
+| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -19.549 | -11.231 (ff_cold) | schematic |
 | mu_hg (binding) | sp_hg.mu_min | ≥ 1 | 1.0102 | 1.0084 (ff_cold) | schematic |
 | mu_lg (binding) | sp_lg.mu_min | ≥ 1 | 1.0102 | 1.0084 (ff_cold) | schematic |
-| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 5.8165 | 6.5573 (ff_cold) | schematic |
+| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 5.7803 | 6.5343 (ff_cold) | schematic |
 | ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | not measured | | |
 | ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | not measured | | |
 | pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.923 | 12.923 (tt) | schematic |
 | vce (binding) | dc.vce_max_v | ≤ 1.5 V | 1.3682 | 1.4485 (ff_hot) | schematic |
-| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 16.861 | 16.861 (tt) | schematic |
-| function (binding) | tran.gain_hg_db | ≥ 14 dB | 16.861 | 14.636 (ss_hot) | schematic |
-| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 117.36 | 134.93 (ss_hot) | schematic |
+| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 16.823 | 16.823 (tt) | schematic |
+| function (binding) | tran.gain_hg_db | ≥ 14 dB | 16.823 | 14.585 (ss_hot) | schematic |
+| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 117.4 | 134.95 (ss_hot) | schematic |
 | model_gain (binding) | model.gain_err_db | ≤ 1 dB | not measured | | |
 | vce_mismatch (binding) | dc.vce_max_v | ≤ 1.5 V |  | 1.3761 (tt sample 11) | schematic |
-| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.671 (tt sample 11) | schematic |
+| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.627 (tt sample 11) | schematic |
 | iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | not measured | | |
-| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 2.8654 | 2.8654 (tt) | schematic |
+| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 2.8663 | 2.8663 (tt) | schematic |
 
-The project adds one row of its own, vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V): the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high. It is missed at every corner (1.74 V at tt, 1.89 V at ff_hot) and stands in `signoff/pending`, and the datasheet requires IREF whenever EN is high. The figures at each corner, and the bench figures that no row judges, are in the datasheet.
+The project adds one row of its own, vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V): the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high. It is missed at every corner (1.72 V at tt, 1.88 V at ff_hot) and stands in `signoff/pending`, and the datasheet requires IREF whenever EN is high. The figures at each corner, and the bench figures that no row judges, are in the datasheet.
 
 ## Tools and set-up
 
