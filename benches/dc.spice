@@ -35,10 +35,10 @@ cload rfout 0 30f
 .control
 save v(vcc) v(vddl) v(iref) i(vvcc) i(vvddl) @iiref[current]
 save v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.e2) v(xdut.x)
-save v(xdut.xcore.xbias.cr) v(xdut.xcore.xbias.er)
-save v(xdut.xcore.xbias.ca) v(xdut.xcore.xbias.rb)
-save v(xdut.xcore.xbias.cb) v(xdut.xcore.vb1)
-save v(xdut.xcore.vb2) v(xdut.xcore.xbias.vd) v(xdut.xcore.xbias.vm)
+save v(xdut.cr) v(xdut.er)
+save v(xdut.ca) v(xdut.rb)
+save v(xdut.cb) v(xdut.vb1)
+save v(xdut.vb2) v(xdut.vd) v(xdut.vm)
 save @r.xdut.xle.rdc[i]
 tran 0.5n 16u 0 1n
 write dc.raw

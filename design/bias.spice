@@ -1,6 +1,6 @@
 * bias of LNA24: stack current mirror, second-base divider, enable
 
-.subckt bias vcc gnd vddl iref en vb1 vb2 x
+.subckt bias vcc gnd vddl iref en vb1 vb2 x cr er ca rb cb vd vm
 
 * mirror reference
 * The diode takes one Vbe off the reference's Vce at every current, so start-up never
@@ -115,23 +115,5 @@ xmninv enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 * 2 um empties VB1 and Q1's 2.7 pF base bypass within a few ns
 xmvb1 vb1 enb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 
-* wire loads
-xwcr cr gnd cparasitic c=5f
-xwbr br gnd cparasitic c=5f
-xwrb rb gnd cparasitic c=5f
-xwca ca gnd cparasitic c=5f
-xwcb cb gnd cparasitic c=5f
-xwvsw vsw gnd cparasitic c=5f
-xwvb2t vb2t gnd cparasitic c=5f
-xwvm vm gnd cparasitic c=5f
-xwxs xs gnd cparasitic c=5f
-xwsg sg gnd cparasitic c=5f
-xwd d gnd cparasitic c=5f
-xwg g gnd cparasitic c=5f
-xwdslow dslow gnd cparasitic c=5f
-xwddelay ddelay gnd cparasitic c=5f
-xwon2 on2 gnd cparasitic c=5f
-xwoff2 off2 gnd cparasitic c=5f
-xwenb enb gnd cparasitic c=5f
 
 .ends bias

@@ -3,10 +3,10 @@
 .subckt gain_step b1 lowgain gnd
 
 * coupling, 0.6 pF is 11 ohm at 24 GHz
-xcgs b1 ns cap_cmim w=20u l=20u
+xcgs b1 ns gnd cap_rfcmim w=20u l=20u wfeed=10u
 
 * shunt, about 6 ohm; with the switch about 26 ohm at the base gives the 11 dB step
-xrgs ns nsw gnd rppd w=50u l=1u b=0
+xrgs ns nsw gnd rppd w=30u l=1u b=0
 
 * switch, 20 ohm on and 25 fF off; wider costs noise figure in high gain
 xmsw nsw ng gnd gnd sg13_lv_nmos w=32u l=0.13u ng=16
@@ -17,7 +17,5 @@ xrpd nsw gnd gnd rppd w=0.5u l=20u b=0
 * 5 kohm gate resistor, far above the gate's reactance, keeps the gate floating at RF
 xrg lowgain ng gnd rppd w=0.5u l=10u b=0
 
-xwns ns gnd cparasitic c=5f
-xwnsw nsw gnd cparasitic c=5f
 
 .ends gain_step

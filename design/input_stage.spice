@@ -9,17 +9,17 @@ xq1b c1 b1 e1 gnd npn13G2 Nx=6
 * emitter ballast, 38 ohm sets the mirror ratio with the reference's emitter rppd
 xre1 e1l gnd gnd rppd w=10u l=1.2u b=0
 
-* RF bypass of the ballast, 2.7 pF is 2.4 ohm at 24 GHz
-xce1 e1l gnd cap_cmim w=42u l=42u
+* RF bypass of the ballast, 2 x 1.35 pF; each 30 um plate with a 20 um feed carries
+* about 14 pH and resonates near 37 GHz, where one 42 um plate would sit below the band
+xce1a e1l gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
+xce1b e1l gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
 
-* cold end of the base winding, 2.7 pF to ground is 2.4 ohm at 24 GHz
-xcb1 b1c gnd cap_cmim w=42u l=42u
+* cold end of the base winding, split like CE1
+xcb1a b1c gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
+xcb1b b1c gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
 
 * base feed, 1 kohm drops 18 mV of base current; matched by the reference's base rppd
 xrb1 vb1 b1c gnd rppd w=0.5u l=1.85u b=0
 
-* wire loads of the short core nets
-xwe1l e1l gnd cparasitic c=5f
-xwb1c b1c gnd cparasitic c=5f
 
 .ends input_stage

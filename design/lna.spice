@@ -5,21 +5,29 @@
 
 .subckt lna rfin rfout vcc vddl iref en lowgain gnd
 
-xcore b1 b1c e1 e1l c1 x e2 b2 b2c c2 rfout vcc gnd vddl iref en lowgain lna_core
+xcore b1 b1c e1 e1l c1 x e2 b2 b2c c2 rfout vcc gnd vddl iref en lowgain
++ vb1 vb2 cr er ca rb cb vd vm lna_core
 
 * coil values come from one tuning at tt of match, noise figure, gain and stability in both modes
 
 * base transformer T1, primary to ground
-xt1 rfin gnd b1 b1c xfmr lp=246p lsec=378p
+xt1 rfin gnd b1 b1c xfmr lp=147p lsec=309p
 
 * emitter coil, sets the real part of the input with Q1's fT
-xle e1 e1l coil l=68p
+xle e1s e1ls coil l=24p
 
 * DTC T2: primary from X to the first collector, secondaries to Q2's emitter and base in anti-phase
-xt2 x c1 x e2 b2 b2c xfmr3 lp=171p lsec=107p lter=95p
+xt2 xs c1 xs e2 b2 b2c xfmr3 lp=241p lsec=207p lter=102p
 
 * collector coil, resonates the collector with the mixer input
-xlc c2 vcc coil l=609p
+xlc c2 vcc coil l=367p
+
+* straps inside the core from its pins to Q1's emitter, to RE1 and CE1, and to CX
+* A capacitance-only extraction leaves them out, so they are estimated here: 40 um of
+* 10 um TopMetal2 over the substrate is about 15 pH.
+lstrape1 e1 e1s 15p
+lstrape1l e1ls e1l 15p
+lstrapx x xs 15p
 
 * wire loads of the nets between core and coils
 xwb1 b1 gnd cparasitic c=15f
@@ -32,5 +40,12 @@ xwe2 e2 gnd cparasitic c=15f
 xwb2 b2 gnd cparasitic c=15f
 xwb2c b2c gnd cparasitic c=15f
 xwc2 c2 gnd cparasitic c=15f
+
+* wire loads of the nets from the core to the IP's pins
+xwrfout rfout gnd cparasitic c=5f
+xwiref iref gnd cparasitic c=5f
+xwen en gnd cparasitic c=5f
+xwlowgain lowgain gnd cparasitic c=5f
+xwvddl vddl gnd cparasitic c=5f
 
 .ends lna

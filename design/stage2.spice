@@ -6,9 +6,12 @@
 xq2a c2 b2 e2 gnd npn13G2 Nx=4
 xq2b c2 b2 e2 gnd npn13G2 Nx=4
 
-* CX split equally to ground and to VCC, so that X follows a supply ramp; 2 x 2.4 pF is 1.4 ohm at 24 GHz
-xcxg x gnd cap_cmim w=40u l=40u
-xcxv x vcc cap_cmim w=40u l=40u
+* CX split equally to ground and to VCC, so that X follows a supply ramp; each half is
+* two 30 um plates (2.7 pF, resonant near 37 GHz)
+xcxga x gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
+xcxgb x gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
+xcxva x vcc gnd cap_rfcmim w=30u l=30u wfeed=20u
+xcxvb x vcc gnd cap_rfcmim w=30u l=30u wfeed=20u
 
 * damped second bypass, also split: about 40 ohm in series with 5.4 pF damps the CX loop
 * below a few GHz and leaves X alone at 24 GHz
@@ -18,14 +21,11 @@ xrdv x xdv gnd rppd w=4u l=0.5u b=0
 xcdv xdv vcc cap_cmim w=60u l=60u
 
 * cold end of the base winding, to ground: a stiff base lets Q2 follow Q1 at every enable edge
-xcb2 b2c gnd cap_cmim w=42u l=42u
+xcb2a b2c gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
+xcb2b b2c gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
 
 * base feed, 1 kohm drops at most 32 mV of Q2's base current
 xrb2 vb2 b2c gnd rppd w=0.5u l=1.85u b=0
 
-* wire loads of the short core nets
-xwxdg xdg gnd cparasitic c=5f
-xwxdv xdv gnd cparasitic c=5f
-xwb2c b2c gnd cparasitic c=5f
 
 .ends stage2
