@@ -27,6 +27,20 @@ figures: deps
 	done
 	$(PYTHON) -m lna.figures --out doc/figures
 
+# shortest bench of each block at the crossings, outside CI
+# signoff sim exits 1 on a missed row, which the table records, and also when a run gives no
+# value, which lna.results then fails on as a missing figure; any other exit status fails here.
+CROSSINGS = ss_cold_2v6,ff_hot_2v4,tt_hot_2v4,ff_cold_2v4,tt_passives_wcs,tt_passives_bcs
+CROSSINGS_OUT = build/signoff/crossings
+.PHONY: crossings
+crossings: deps
+	rm -rf $(CROSSINGS_OUT)
+	$(SIGNOFF) sim benches/crossings.toml dc sp_hg sp_lg --corner $(CROSSINGS) --samples 0 -j 4 \
+		--out $(CROSSINGS_OUT) || [ $$? -eq 1 ]
+	$(PYTHON) -m lna.results crossings $(CROSSINGS_OUT)/spec/values.csv --limits signoff/lna.limits.toml \
+		> $(CROSSINGS_OUT)/crossings_table.rst
+	cp $(CROSSINGS_OUT)/crossings_table.rst doc/crossings_table.rst
+
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)
 
