@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
 BENCHES = dc dc_iref_loss sp_hg sp_lg noise_hg tran
 
-.PHONY: deps test typical figures signoff clean
+.PHONY: deps test typical figures signoff clean layout layout-figure
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -11,12 +11,14 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# every bench at the typical corner, without mismatch samples; a missed row fails the target
+# every bench at the typical corner, without mismatch samples
+# signoff sim exits 1 on every missed row, pending or not, and on a run that gives no value, so
+# lna.results then fails on a missing figure or on a miss that signoff/pending does not hold.
 typical: deps
-	@missed=""; for bench in $(BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || missed="$$missed $$bench"; \
-	done; \
-	if [ -n "$$missed" ]; then echo "benches with a missed row or a failed run:$$missed"; exit 1; fi
+	rm -rf build/signoff/typical
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical || [ $$? -eq 1 ]
+	$(PYTHON) -m lna.results typical build/signoff/typical/spec/values.csv --limits signoff/lna.limits.toml \
+		--config $(CONFIG) --pending signoff/pending
 
 # datasheet plots; lna.figures fails on any raw file that the runs did not write
 FIGURE_BENCHES = dc sp_hg sp_lg
@@ -41,8 +43,20 @@ crossings: deps
 		> $(CROSSINGS_OUT)/crossings_table.rst
 	cp $(CROSSINGS_OUT)/crossings_table.rst doc/crossings_table.rst
 
-signoff: deps
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+# the core's GDS, drawn by script; never committed
+layout:
+	klayout -zz -r layout/lna_core.py
+
+# picture of the drawn core for the datasheet
+layout-figure: layout
+	$(PYTHON_EXE) layout/figure.py build/gds/lna_core.gds doc/figures/layout.png
+
+signoff: deps layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/lna_core.toml
 
 clean:
 	rm -rf build

@@ -2,8 +2,10 @@
 
 import argparse
 import csv
+import math
 import sys
 import tomllib
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
@@ -65,6 +67,98 @@ def corners(rows, values):
         cells = [f"{float(records[c]['value']):.5g}" if c in records else "" for c in CORNERS]
         lines.append(f"| {row['name']} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def read_pending(path):
+    pending = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ValueError(f"{path}:{number}: {parts[0]} has no reason")
+        pending[parts[0]] = parts[1].strip()
+    return pending
+
+
+def read_config(path):
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    names = {config.get("name", Path(path).stem), Path(path).stem}
+    benches = {bench["name"] for bench in config.get("bench", [])}
+    return names, benches, config.get("spec", [])
+
+
+def pending_reason(pending, names, row_name):
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) not in (2, 3) or parts[1] != "spec":
+            continue
+        if not any(fnmatchcase(name, parts[0]) for name in names):
+            continue
+        if len(parts) == 2 or fnmatchcase(row_name, parts[2]):
+            return reason
+    return None
+
+
+def typical_value(row, records):
+    """Worst value of the row at tt, or None when any run there gave no number."""
+    at_tt = [record for record in records if record["where"].split(" ")[0] == "tt"]
+    if not at_tt:
+        return None
+    for record in at_tt:
+        try:
+            number = float(record["value"])
+        except ValueError:
+            return None
+        if math.isnan(number):
+            return None
+    return worst(row, at_tt)[0]
+
+
+def judged_at_typical(row):
+    return not row.get("samples") and "tt" in row.get("corners", ["tt"])
+
+
+def typical(rows, values, pending, names, benches):
+    table = []
+    counts = {"met": 0, "open": 0, "missed": 0, "not measured": 0}
+    failed = False
+    for row in filter(judged_at_typical, rows):
+        value = typical_value(row, values.get(row["name"], []))
+        reason = pending_reason(pending, names, row["name"])
+        bench = row["figure"].split(".")[0]
+
+        if value is None:
+            status = value_text = "not measured"
+        else:
+            status = "missed" if misses(row, value) else "met"
+            unit = row.get("unit", "")
+            value_text = f"{value:.5g}" + (f" {unit}" if unit else "")
+        if row.get("stretch"):
+            table.append((row["name"], value_text, limit_text(row), f"{status}, stretch"))
+            continue
+
+        # only a pending row whose bench is not built yet may lack its figure, because a
+        # bench that exists and gave no number broke, pending or not
+        if reason is not None and (status == "missed" or status == "not measured" and bench not in benches):
+            status = "open"
+        counts[status] += 1
+        failed = failed or status in ("missed", "not measured")
+        verdict = f"{status}: {reason}" if status == "open" else status
+        table.append((row["name"], value_text, limit_text(row), verdict))
+
+    lines = []
+    if table:
+        widths = [max(len(entry[column]) for entry in table) for column in range(3)]
+        for entry in table:
+            lines.append("  ".join(text.ljust(width) for text, width in zip(entry, widths)) + "  " + entry[3])
+    lines.append(f"{sum(counts.values())} rows judged at tt: "
+                 + ", ".join(f"{count} {status}" for status, count in counts.items()))
+    parts = [key for key in pending if ":" not in key]
+    if parts:
+        lines.append("open parts: " + ", ".join(parts))
+    return lines, failed
 
 
 EXTRAS = [
@@ -182,18 +276,33 @@ def crossings_table(rows, values, folder, figures=CROSSING_FIGURES, crossings=CR
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.results", description=__doc__)
-    parser.add_argument("table", choices=["summary", "corners", "extras", "crossings"])
+    parser.add_argument("table", choices=["summary", "corners", "extras", "crossings", "typical"])
     parser.add_argument("values_file", nargs="?", metavar="VALUES", help="values.csv, in place of --values")
     parser.add_argument("--values", default="build/signoff/lna/spec/values.csv")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
+    parser.add_argument("--config", default="signoff/lna.toml", help="adds its own rows and benches (typical)")
+    parser.add_argument("--pending", default="signoff/pending", help="open rows and parts (typical)")
     arguments = parser.parse_args(argv)
     if arguments.values_file:
         arguments.values = arguments.values_file
-    for path in (arguments.values, arguments.limits):
+    paths = [arguments.values, arguments.limits]
+    if arguments.table == "typical":
+        paths += [arguments.config, arguments.pending]
+    for path in paths:
         if not Path(path).is_file():
             print(f"results: no file {path}", file=sys.stderr)
             return 1
     rows, values = load(arguments.values, arguments.limits)
+    if arguments.table == "typical":
+        try:
+            pending = read_pending(arguments.pending)
+        except ValueError as error:
+            print(f"results: {error}", file=sys.stderr)
+            return 1
+        names, benches, own_rows = read_config(arguments.config)
+        lines, failed = typical(rows + own_rows, values, pending, names, benches)
+        print("\n".join(lines))
+        return 1 if failed else 0
     if arguments.table in ("extras", "crossings"):
         folder = Path(arguments.values).parent
         try:

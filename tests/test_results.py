@@ -49,3 +49,69 @@ def test_crossings_command_fails_on_missing_figure(capsys):
     limits = Path(__file__).resolve().parents[1] / "signoff" / "lna.limits.toml"
     assert results.main(["crossings", str(CASES / "crossings_values.csv"), "--limits", str(limits)]) == 1
     assert "sp_hg.gain_db is missing at ss_cold_2v6" in capsys.readouterr().err
+
+
+def typical_run(capsys, tmp_path, pending=None, drop=()):
+    values = tmp_path / "values.csv"
+    lines = (CASES / "typical_values.csv").read_text().splitlines()
+    values.write_text("\n".join(line for line in lines if line.split(",")[0] not in drop) + "\n")
+    pending_path = CASES / "typical_pending"
+    if pending is not None:
+        pending_path = tmp_path / "pending"
+        pending_path.write_text(pending)
+    status = results.main(["typical", str(values), "--limits", str(CASES / "typical_limits.toml"),
+                           "--config", str(CASES / "typical.toml"), "--pending", str(pending_path)])
+    captured = capsys.readouterr()
+    printed = {}
+    for line in captured.out.splitlines():
+        name, _, rest = line.partition(" ")
+        printed[name] = " ".join(rest.split())
+    return status, printed, captured
+
+
+def test_typical_pending_misses_are_open(capsys, tmp_path):
+    status, printed, captured = typical_run(capsys, tmp_path)
+    assert status == 0
+    assert printed["gain"] == "16.9 dB ≥ 14 dB met"
+    assert printed["window"] == "6.1 dB ≥ 4 and ≤ 8 dB met"
+    assert printed["noise"] == "5.4 dB ≤ 5 dB open: the input match is being retuned"
+    assert printed["droop"] == "1.72 V ≤ 1.5 V open: IREF must be present whenever EN is high"
+    assert printed["compression"] == "not measured ≥ -22 dBm open: the model is not built yet"
+    assert printed["noise_typical"] == "5.4 dB ≤ 3.5 dB missed, stretch"
+    assert "noise_hot" not in printed and "gain_mismatch" not in printed
+    assert captured.out.splitlines()[-2:] == [
+        "5 rows judged at tt: 2 met, 3 open, 0 missed, 0 not measured",
+        "open parts: model, layout",
+    ]
+
+
+def test_typical_unlisted_miss_fails(capsys, tmp_path):
+    pending = "typical:spec:droop  IREF must be present\ntypical:spec:compression  no model\n"
+    status, printed, _ = typical_run(capsys, tmp_path, pending)
+    assert status == 1
+    assert printed["noise"] == "5.4 dB ≤ 5 dB missed"
+
+
+def test_typical_missing_figure_fails(capsys, tmp_path):
+    status, printed, _ = typical_run(capsys, tmp_path, drop=["window"])
+    assert status == 1
+    assert printed["window"] == "not measured ≥ 4 and ≤ 8 dB not measured"
+
+
+def test_typical_pending_row_of_a_built_bench_needs_its_figure(capsys, tmp_path):
+    status, printed, _ = typical_run(capsys, tmp_path, drop=["droop"])
+    assert status == 1
+    assert printed["droop"] == "not measured ≤ 1.5 V not measured"
+
+
+def test_typical_pending_line_without_reason_fails(capsys, tmp_path):
+    status, _, captured = typical_run(capsys, tmp_path, "typical:spec:noise  retuning\ntypical:spec:droop\n")
+    assert status == 1
+    assert "pending:2: typical:spec:droop has no reason" in captured.err
+
+
+def test_pending_keys_match_design_and_row():
+    pending = {"other:spec:noise": "another design", "typ*:spec:dr*": "wildcards", "typical:spec": "whole check"}
+    assert results.pending_reason(pending, {"typical"}, "droop") == "wildcards"
+    assert results.pending_reason(pending, {"typical"}, "noise") == "whole check"
+    assert results.pending_reason({"other:spec:noise": "x"}, {"typical"}, "noise") is None
