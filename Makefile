@@ -14,7 +14,7 @@ test: deps
 # every bench at the typical corner, without mismatch samples
 # signoff sim exits 1 on every missed row, pending or not, and on a run that gives no value, so
 # lna.results then fails on a missing figure or on a miss that signoff/pending does not hold.
-typical: deps
+typical: deps layout
 	rm -rf build/signoff/typical
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical || [ $$? -eq 1 ]
 	$(PYTHON) -m lna.results typical build/signoff/typical/spec/values.csv --limits signoff/lna.limits.toml \
@@ -22,7 +22,7 @@ typical: deps
 
 # datasheet plots; lna.figures fails on any raw file that the runs did not write
 FIGURE_BENCHES = dc sp_hg sp_lg
-figures: deps
+figures: deps layout
 	$(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	@for bench in $(FIGURE_BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 >/dev/null || true; \
@@ -35,7 +35,7 @@ figures: deps
 CROSSINGS = ss_cold_2v6,ff_hot_2v4,tt_hot_2v4,ff_cold_2v4,tt_passives_wcs,tt_passives_bcs
 CROSSINGS_OUT = build/signoff/crossings
 .PHONY: crossings
-crossings: deps
+crossings: deps layout
 	rm -rf $(CROSSINGS_OUT)
 	$(SIGNOFF) sim benches/crossings.toml dc sp_hg sp_lg --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out $(CROSSINGS_OUT) || [ $$? -eq 1 ]
@@ -43,7 +43,10 @@ crossings: deps
 		> $(CROSSINGS_OUT)/crossings_table.rst
 	cp $(CROSSINGS_OUT)/crossings_table.rst doc/crossings_table.rst
 
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK_ROOT
 export KLAYOUT_PATH
 
 # the core's GDS, drawn by script; never committed

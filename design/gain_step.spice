@@ -5,8 +5,8 @@
 * coupling, 0.6 pF is 11 ohm at 24 GHz
 xcgs b1 ns gnd cap_rfcmim w=20u l=20u wfeed=10u
 
-* shunt, about 6 ohm; with the switch about 26 ohm at the base gives the 11 dB step
-xrgs ns nsw gnd rppd w=30u l=1u b=0
+* shunt, about 7 ohm; with the switch about 27 ohm at the base gives a 10 to 11 dB step
+xrgs ns nsw gnd rppd w=36u l=1u b=0
 
 * switch, 20 ohm on and 25 fF off; wider costs noise figure in high gain
 xmsw nsw ng gnd gnd sg13_lv_nmos w=32u l=0.13u ng=16

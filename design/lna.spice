@@ -8,23 +8,24 @@
 xcore b1 b1c e1 e1l c1 x e2 b2 b2c c2 rfout vcc gnd vddl iref en lowgain
 + vb1 vb2 cr er ca rb cb vd vm lna_core
 
-* coil values come from one tuning at tt of match, noise figure, gain and stability in both modes
+* coil values come from a tuning on the extracted core at tt, ss_hot and ff_cold in both modes:
+* gain, S11 and noise figure in the band, and mu from 1 to 60 GHz
 
 * base transformer T1, primary to ground
-xt1 rfin gnd b1 b1c xfmr lp=147p lsec=309p
+xt1 rfin gnd b1 b1c xfmr lp=160p lsec=261p
 
 * emitter coil, sets the real part of the input with Q1's fT
-xle e1s e1ls coil l=24p
+xle e1s e1ls coil l=20p
 
 * DTC T2: primary from X to the first collector, secondaries to Q2's emitter and base in anti-phase
-xt2 xs c1 xs e2 b2 b2c xfmr3 lp=241p lsec=207p lter=102p
+xt2 xs c1 xs e2 b2 b2c xfmr3 lp=206p lsec=177p lter=160p
 
 * collector coil, resonates the collector with the mixer input
-xlc c2 vcc coil l=367p
+xlc c2 vcc coil l=274p
 
-* straps inside the core from its pins to Q1's emitter, to RE1 and CE1, and to CX
-* A capacitance-only extraction leaves them out, so they are estimated here: 40 um of
-* 10 um TopMetal2 over the substrate is about 15 pH.
+* straps inside the core from its pins to Q1's emitter, to CE1 and RE1, and to the two CX
+* plates; a capacitance-only extraction leaves them out. Each is 10 to 25 um of TopMetal2
+* 10 to 30 um wide, taken as 15 pH with the feed of the pin.
 lstrape1 e1 e1s 15p
 lstrape1l e1ls e1l 15p
 lstrapx x xs 15p

@@ -93,3 +93,43 @@ Later cases
      - medium
      - None. The temperature part is 1.4 dB, not 3 to 6 dB: sp_hg at tt gives 17.5 dB at -20 C and 16.1 dB at 85 C, because Le and the match take out most of the rise of gm. The low-gain mode stays at 5.6 dB (ss_hot) and 6.5 dB (ff_cold), inside its window. IREF stays a constant 100 uA, which keeps compression in the cold. The high-gain spread over corners (14.7 to 18.7 dB) comes mainly from the process corners and is open.
      - ``signoff sim signoff/lna.toml sp_hg --corner tt --at temp=-20`` and ``temp=85``; sp_hg and sp_lg at ss_hot and ff_cold. Rows gain_hg and gain_lg at every corner.
+
+Drawn core
+----------
+
+These cases come from a reading of the drawn-core step against the landed netlists, benches and the sign-off command before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The dc benches probe seven nets inside the bias block, which the flat extracted core renames, so pdc, vce, startup and vce_mismatch would give no value.
+     - high
+     - Every probed net (cr, er, ca, rb, cb, vd, vm, and vb1 and vb2) is a port of its block and of lna_core, labelled on metal in the top cell, and the benches probe it at the top level.
+     - ``signoff sim signoff/lna.toml dc`` on the extracted core at tt, ss_hot and ff_cold, and the rows pdc, vce, startup and vce_mismatch.
+   * - L2
+     - The planted bias fault patches the schematic, which no longer reaches ngspice once the rows simulate the extracted netlist.
+     - high
+     - The same slip is planted in ``layout/lna_core.py`` (the lower half of the X divider drawn up into the VCC rail) with build ``make layout``, and ``.ci/run`` builds the GDS before the sign-off.
+     - The faults check of ``signoff/lna.toml`` (x_divider_to_vcc must fail spec:vce).
+   * - L3
+     - A 42 um cmim plate carries about 19 pH and resonates near 22 GHz, which a capacitance-only extraction never shows.
+     - high
+     - Every capacitor in an RF current path is cap_rfcmim in schematic and layout: CE1 and CB1 as two 30 um plates (near 37 GHz), each CX half and CB2 as one 36 um plate (near 30 GHz), CDC 28 um, the supply bypass four 30 um plates, the gain step's coupling 20 um. The straps from the e1, e1l and X pins carry 15 pH each in ``design/lna.spice``.
+     - sp_hg and noise_hg at every corner on the extracted core, rows gain_hg, s11_hg, nf_hg, mu_hg and mu_lg.
+   * - L4
+     - Via resistance in the 4.5 mA emitter path moves the mirror ratio and no extracted check shows it.
+     - medium
+     - Via arrays and straps sized from the kit's values (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut, Metal1 0.11 and TopMetal2 0.011 ohm a square). The estimate beside the drawing code is 0.29 ohm for the whole path, about 0.7 % of the stack current.
+     - The estimate in ``layout/lna_core.py`` and the datasheet. No simulated row covers it, because only capacitance is extracted.
+   * - L5
+     - Wire loads inside the core's hierarchy make LVS fail, because the sign-off reads cparasitic as an ideal element.
+     - medium
+     - All 31 wire loads inside the core are gone. The five on the core's pin nets moved to ``design/lna.spice``, and the loads between the core and the coils stay there.
+     - lvs of ``signoff/lna_core.toml``.

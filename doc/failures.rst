@@ -63,3 +63,33 @@ When IREF is removed for 300 ns while EN is high (bench dc_iref_loss), the refer
 3. The rail's gate on rb, a 4 pF capacitor on the IREF node and an hv switch that hangs the helpers' collectors on X while the rail is off passed the loss itself (helper B 1.28 V, helper A 1.01 V), but put Q2 at 1.81 V in the off states and helper A at 1.40 V with EN high and no IREF.
 
 The case stays open in ``signoff/pending`` with its figure, and the datasheet requires IREF to be present whenever EN is high.
+
+TopMetal2 too wide over the capacitor plates
+--------------------------------------------
+
+The first drawing covered each group of capacitor plates with one TopMetal2 sheet up to 86 um wide, and the kit's DRC asks for slits in TopMetal2 wider than 30 um (Slt.c.TM2). Each plate now has its own pad of at most 30 um, and the pads of one net are joined by 10 um bars.
+
+Via arrays past the end of the ground bus
+-----------------------------------------
+
+The Via2 arrays along the ground bus were drawn in 40 um steps to x = 679, past the 665 um bus, which left 464 vias without Metal2 and Metal3 enclosure (M3.c1, V2.c1). The steps now end inside the bus.
+
+b2c shorted to ground
+---------------------
+
+The Metal1 of the stack that brings b2c down to the base feed rb2 touched the guard ring of CB2, which is the substrate tie, so LVS found b2c shorted to gnd. The stack was pulled 0.5 um away from the ring.
+
+pSD spacing at the VB2 divider
+------------------------------
+
+The bottom resistor of the VB2 divider, drawn beside the second diode, left 0.29 um between its pSD and the diode's ring (pSD.b, 0.31 um). It was moved 1.3 um to the right.
+
+Transformer pins spread across the core
+---------------------------------------
+
+The first floorplan placed the VB2 diodes in the bias region, which fixed Q2 250 um to the right of Q1 under them. CX then sat in the right column, 170 um of TopMetal2 away from the X pin (about 150 pH, 24 ohm at 24 GHz in series with the bypass), and the pins of T2 spread over 470 um. The VB2 diodes were moved beside Q2 in the RF row, each CX half became one 36 um plate on either side of the X pin, and CB2 one 36 um plate beside Q2. The pins of T2 now lie between 186 and 520 um, with X between its two plates.
+
+Gain lost after extraction
+--------------------------
+
+With the coils tuned on the schematic, the extracted core gave 14.2 dB at tt and 11.8 dB at ss_hot, S11 of -5.3 dB at tt, and the S21 peak moved from 22.7 to 19.5 GHz (``signoff sim signoff/lna.toml sp_hg --corner tt,ss_hot,ff_cold`` on the extracted core). The extracted wiring adds 26 to 35 fF to each RF node (b1, e1, c1, e2, c2). The coils were tuned again on the extracted core, see the datasheet for the values and the figures.

@@ -146,6 +146,12 @@ def draw_rf():
     label("topmetal2", "e1l", 78, 1)
 
     # RE1, in the reference chain's orientation, beside the bias corner that holds the chain
+    # The 4.5 mA path adds about 0.29 ohm, from the kit's 9 ohm a cut for Via1 to Via4, 2.2 and
+    # 1.1 ohm for TopVia1 and TopVia2, and 0.11, 0.088 and 0.011 ohm a square for Metal1, Metal2
+    # and TopMetal2: Q1's emitter sheet and stack to the e1 pin 0.06 (1088 cuts a thin via
+    # level), the e1l bar to CE1 and RE1 0.04, RE1's top contact spreading into Metal1 and its
+    # stack 0.12, its bottom contact to the bias ground rail 0.08. Each ohm moves the stack
+    # current by about 2.3 %.
     device("rppd", 104, 60, w="10u", l="1.2u", b=0)
     box("metal1", 104, 61.33, 114, 76)
     stack("metal1", "metal5", 104, 61.5, 114, 76)
@@ -175,33 +181,34 @@ def draw_rf():
 
     # e1: emitter straps joined on a Metal2 sheet, stacked to the pin
     box("metal2", 130.5, 13.2, 162.5, 25.77)
-    stack("metal2", "topmetal2", 131, 13.2, 162, 21.5)
-    box("topmetal2", 131, 0, 162, 21.5)
+    stack("metal2", "topmetal2", 131, 13.2, 160, 21.5)
+    box("topmetal2", 131, 0, 160, 21.5)
     label("topmetal2", "e1", 146, 1)
 
-    # b1: base bars to the pin, and on TopMetal1 to the gain step's coupling capacitor
+    # b1: base bars to a small pin right of c1, and on TopMetal1 to the gain step's coupling
+    # capacitor. The base carries 18 uA, so its stack is kept small: every square micron here
+    # is capacitance at the input.
     box("metal1", 143.2, 23.74, 150.1, 23.98)
-    box("metal1", 161.2, 23.74, 166, 23.98)
-    box("metal1", 164, 14, 178, 23.98)
-    stack("metal1", "topmetal2", 165, 14.5, 177, 22)
-    box("topmetal2", 165, 0, 177, 22)
-    box("topmetal1", 165, 12, 198, 23)
-    label("topmetal2", "b1", 171, 1)
+    box("metal1", 161.2, 23.74, 184, 23.98)
+    stack("metal1", "topmetal2", 181, 21, 184, 24)
+    box("topmetal2", 181, 0, 185, 24)
+    box("topmetal1", 181, 19.5, 198, 24)
+    label("topmetal2", "b1", 183, 1)
 
-    # c1: collector bars widened on Metal1 and Metal2, stacked to the pin beside b1
-    box("metal1", 131, 26.02, 192, 31)
-    box("metal2", 131, 26.6, 192, 31)
-    vias("via1", 131, 26.6, 181, 31)
-    stack("metal1", "topmetal2", 181, 26.6, 191, 34)
-    box("topmetal2", 181, 0, 191, 34)
-    label("topmetal2", "c1", 186, 1)
+    # c1: collector bars widened on Metal1 and Metal2, stacked to the pin between e1 and b1
+    box("metal1", 131, 26.02, 173, 31)
+    box("metal2", 131, 26.6, 173, 31)
+    vias("via1", 131, 26.6, 162.5, 31)
+    stack("metal1", "topmetal2", 163, 26.6, 173, 34)
+    box("topmetal2", 163, 0, 173, 34)
+    label("topmetal2", "c1", 168, 1)
 
     # gain step: coupling capacitor, shunt, switch, pull-down and gate resistor
     plate, minus = rfcap(196, 4, size=20, feed=10)
     box("metal5", minus[0], minus[1], 232.5, minus[3])
     stack("metal1", "metal5", 229, minus[1] + 0.4, 232.5, minus[3] - 0.4)
     box("metal1", 229, minus[1] + 0.4, 235.87, minus[3] - 0.4)
-    device("rppd", 237, 10, rotation=90, w="30u", l="1u", b=0)
+    device("rppd", 237, 10, rotation=90, w="36u", l="1u", b=0)
     device("nmos", 241, 20, w="32u", l="0.13u", ng=16)
     stripes = [241.07 + 0.51 * k for k in range(17)]
     for k, x in enumerate(stripes):
@@ -264,13 +271,12 @@ def draw_rf():
     box("topmetal2", 400, 0, 425, 21.5)
     label("topmetal2", "e2", 412, 1)
 
-    # b2
+    # b2, small like b1
     box("metal1", 408.5, 23.74, 416.6, 23.98)
-    box("metal1", 393, 23.74, 401.1, 23.98)
-    box("metal1", 384, 14, 396, 23.98)
-    stack("metal1", "topmetal2", 385, 14.5, 395, 22)
-    box("topmetal2", 385, 0, 395, 22)
-    label("topmetal2", "b2", 390, 1)
+    box("metal1", 386, 23.74, 401.1, 23.98)
+    stack("metal1", "topmetal2", 386, 21, 389, 24)
+    box("topmetal2", 385, 0, 389, 24)
+    label("topmetal2", "b2", 387, 1)
 
     # c2: collector to the pin and to CDC's top plate
     box("metal1", 401, 26.02, 441, 31)
