@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
 BENCHES = dc dc_iref_loss sp_hg sp_lg noise_hg tran
 
-.PHONY: deps test typical figures signoff clean layout layout-figure
+.PHONY: deps test typical figures signoff clean layout layout-figure datasheet
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -56,6 +56,14 @@ layout:
 # picture of the drawn core for the datasheet
 layout-figure: layout
 	$(PYTHON_EXE) layout/figure.py build/gds/lna_core.gds doc/figures/layout.png
+
+# datasheet tables from the last whole sign-off run (make signoff)
+RUN = build/signoff/lna/spec
+datasheet: deps
+	$(PYTHON) -m lna.results corners $(RUN)/values.csv --rst > build/results_corners.rst
+	$(PYTHON) -m lna.results extras $(RUN)/values.csv --rst > build/results_extras.rst
+	mv build/results_corners.rst build/results_extras.rst doc/
+	$(PYTHON) -m lna.results summary $(RUN)/values.csv
 
 signoff: deps layout
 	$(SIGNOFF) run $(CONFIG)

@@ -12,7 +12,9 @@ At DC Q1 is the current sink set by the mirror, and Q2 is an emitter follower wh
 
 The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low or VDDL is missing.
 
-The low-gain mode switches a 0.6 pF capacitor, a 6 ohm rppd and a 32 um sg13_lv switch from Q1's base to ground, which lowers the gain by about 11 dB.
+The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 32 um sg13_lv switch from Q1's base to ground, which lowers the gain by 10.1 dB at tt (8.2 dB at ss_hot, 11.2 dB at ff_cold).
+
+Every capacitor in an RF current path is a cap_rfcmim, whose model carries the plate's and the feed's inductance and its substrate network. Each is sized so that its series resonance lies above the band: CE1 and CB1 are two 30 um plates each (about 37 GHz), each half of CX and CB2 one 36 um plate (about 30 GHz), CDC a 28 um plate and the supply bypass four 30 um plates.
 
 The coils are lumped models outside the drawn core. Each winding has a quality factor of 12 at 24.125 GHz from a DC resistance and one skin-effect rung whose loss rises with frequency, windings of one transformer couple with k = 0.7 at 24.125 GHz, and every winding end carries an estimated shunt capacitance of 8 fF. No coupling between separate coils is modelled.
 
@@ -64,163 +66,136 @@ Measurement conventions
 
 S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - VCC
+     - 2.4 to 2.6 V, ramping up no faster than 0 to 2.5 V in 100 ns
+   * - VDDL
+     - 1.08 to 1.32 V, in any order with VCC
+   * - temperature
+     - -20 to 85 C
+   * - IREF
+     - 100 uA, present whenever EN is high
+
+IREF must not be removed while EN is high. When it is lost for 300 ns with EN high (bench dc_iref_loss), the large beta helper settles near its open-base breakdown, 1.64 to 1.83 V on the extracted core, above the 1.5 V limit. That case is open.
+
 Results
 -------
 
-The figures come from ``signoff run signoff/lna.toml`` on the schematic (the core is not drawn yet) and are written by ``python3 -m lna.results corners`` and ``python3 -m lna.results extras`` from that run. Rows of the specification at each corner:
+Every figure below comes from ``make signoff`` (``signoff run signoff/lna.toml``) on the netlist that Magic extracts from the drawn core, with capacitance only, inside the lumped coils and the wire loads of ``design/lna.spice``. The tables are written by ``make datasheet`` (``python3 -m lna.results corners`` and ``extras`` with ``--rst``) from that run's ``build/signoff/lna/spec``. The run's verdict is SIGNOFF OPEN because the model rows and the IREF-loss row in ``signoff/pending`` are not met yet. ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction and its own row, gain_hg at every corner, with SIGNOFF PASS.
 
-.. list-table::
-   :header-rows: 1
+Rows of the specification at each corner:
 
-   * - row
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - gain_hg
-     - 16.864
-     - 14.629
-     - 16.233
-     - 17.402
-     - 18.698
-   * - nf_hg
-     - 2.8663
-     - 3.6154
-     - 2.7001
-     - 3.1002
-     - 2.319
-   * - s11_hg
-     - -19.549
-     - -20.308
-     - -27.965
-     - -12.802
-     - -11.231
-   * - mu_hg
-     - 1.0102
-     - 1.012
-     - 1.012
-     - 1.0084
-     - 1.0084
-   * - mu_lg
-     - 1.0102
-     - 1.012
-     - 1.012
-     - 1.0084
-     - 1.0084
-   * - gain_lg
-     - 5.7803
-     - 5.5967
-     - 6.256
-     - 6.0211
-     - 6.5343
-   * - pdc
-     - 12.923
-     -
-     -
-     -
-     -
-   * - vce
-     - 1.3682
-     - 1.3302
-     - 1.2948
-     - 1.4485
-     - 1.4174
-   * - function_tt
-     - 16.823
-     -
-     -
-     -
-     -
-   * - function
-     - 16.823
-     - 14.585
-     - 16.188
-     - 17.365
-     - 18.662
-   * - startup
-     - 117.4
-     - 134.95
-     - 124.06
-     - 109.79
-     - 102.75
-   * - nf_typical
-     - 2.8663
-     -
-     -
-     -
-     -
+.. include:: results_corners.rst
 
-mu is least at 1 GHz, where both ports reflect nearly all power, and lies near 1.1 from 5 to 60 GHz at tt (see the stability plot). The compression rows (ip1db_hg, ip1db_lg), the model's agreement (model_gain) and the stretch row iip3 come from the stage model, which is not built yet. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 lies between 16.63 and 16.98 dB and the highest Vce is 1.376 V. The stretch noise figure of 3.5 dB at typical is met (2.87 dB).
+The worst cases on the extracted core, with their margins, are: high gain 14.64 dB at ss_hot (0.64 dB), noise figure 3.95 dB at ss_hot (1.05 dB), S11 -13.98 dB at ff_cold (5.98 dB), mu 1.0046 at ff_cold and ff_hot, low gain 6.47 to 7.49 dB (0.51 dB to the 8 dB limit), and Vce 1.457 V at ff_hot (43 mV). mu is least at 1 GHz, where both ports reflect nearly all power, and lies above 1.02 from 5 to 60 GHz at tt (see the stability plot). Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.69 dB and the highest Vce 1.389 V. The stretch noise figure of 3.5 dB at typical is met (3.21 dB).
+
+High gain spreads from 14.6 dB (ss_hot) to 18.7 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window and stability allow. The compression rows (ip1db_hg, ip1db_lg), the model's agreement (model_gain) and the stretch row iip3 come from the stage model, which is not built yet.
 
 Bench figures that no row of the specification judges:
 
+.. include:: results_extras.rst
+
+``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le.
+
+Coils
+-----
+
+The coils were tuned on the extracted core at tt, ss_hot and ff_cold in both modes. The straps inside the core from the e1, e1l and X pins carry an estimated 15 pH each, and every net between the core and a coil an estimated 15 fF.
+
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - unit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - dc.vx_v
-     - V
-     - 1.2557
-     - 1.1564
-     - 1.1802
-     - 1.3315
-     - 1.335
-   * - dc.istack_ma
-     - mA
-     - 4.5058
-     - 4.4838
-     - 4.4461
-     - 4.5741
-     - 4.5384
-   * - dc.idis_ua
-     - uA
-     - 20.705
-     - 17.968
-     - 18.157
-     - 23.99
-     - 24.027
-   * - dc.vce_max_v
-     - V
-     - 1.3682
-     - 1.3302
-     - 1.2948
-     - 1.4485
-     - 1.4174
-   * - dc_iref_loss.vce_max_v
-     - V
-     - 1.7226
-     - 1.765
-     - 1.7371
-     - 1.8791
-     - 1.686
-   * - tran.gain_lg_db
-     - dB
-     - 5.7511
-     - 5.5692
-     - 6.2266
-     - 5.9922
-     - 6.5017
-   * - tran.gain_hg_db_h2_dbc
-     - dBc
-     - -48.121
-     - -49.714
-     - -50.367
-     - -46.033
-     - -46.933
+   * - coil
+     - inductance
+   * - T1 primary, secondary
+     - 160 pH, 261 pH
+   * - Le
+     - 20 pH
+   * - T2 primary, emitter secondary, base secondary
+     - 206 pH, 177 pH, 160 pH
+   * - Lc
+     - 274 pH
 
-``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. ``dc_iref_loss.vce_max_v`` is the IREF loss while enabled, which is not supported yet (see the IREF port). The disabled supply current (``dc.idis_ua``) is 24 uA at most, the stack current holds within 4.45 to 4.57 mA, and X stays within VCC/2 + 0.1 V +/- 0.15 V.
+Crossings
+---------
 
-Area
-----
+.. include:: crossings_table.rst
 
-The core is not drawn yet, so the area is not known.
+No block stopped working and no row was missed at the crossings.
+
+Layout
+------
+
+The core is drawn by ``layout/lna_core.py``, a klayout.db script that ``make layout`` runs into ``build/gds/lna_core.gds``. IHP's PCells are placed at explicit coordinates and wired by explicit paths and via arrays. The core measures 660 by 232 um, an area of 153,120 um2 (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml``). It passes the kit's DRC and an LVS match. Density fill is not drawn, and antenna rules are not run.
+
+The RF devices sit in one row along the bottom edge, in the order of the signal: CB1 and CE1 with RE1 at the left, Q1, the gain step, the two CX plates on either side of the X pin, Q2 with the VB2 diodes above it, CDC, CB2 and the supply bypass. The bias block fills the region above the row, with the mirror reference and its emitter chain at its lower-left corner, 35 um above Q1 and beside RE1. The damped bypass of X sits in the upper-left corner.
+
+.. list-table:: Pins of the drawn core (x along the bottom edge unless stated)
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - position (um)
+   * - b1c
+     - TopMetal2
+     - 25 to 35
+   * - e1l
+     - TopMetal2
+     - 68 to 88
+   * - e1
+     - TopMetal2
+     - 131 to 160
+   * - c1
+     - TopMetal2
+     - 163 to 173
+   * - b1
+     - TopMetal2
+     - 181 to 185
+   * - lowgain
+     - Metal4
+     - 251.8 to 253
+   * - x
+     - TopMetal2
+     - 322 to 330
+   * - b2
+     - TopMetal2
+     - 385 to 389
+   * - e2
+     - TopMetal2
+     - 400 to 425
+   * - c2
+     - TopMetal2
+     - 430 to 441
+   * - rfout
+     - TopMetal2
+     - 486 to 492
+   * - b2c
+     - TopMetal2
+     - 515 to 525
+   * - vddl, iref, en
+     - Metal2
+     - 220, 250 and 280 on the top edge
+   * - vcc
+     - TopMetal2
+     - strap from x = 440 to 652 at y = 52 to 58
+   * - gnd
+     - Metal2 and Metal3
+     - bus along the bottom edge, y = 3 to 12
+
+Q1's two halves sit side by side in one orientation, as do Q2's. The reference HBT sits above Q1, and its chain of nine rppd units lies in one row in RE1's orientation. The VB2 diodes sit beside Q2. The nets that the dc benches probe inside the core (cr, er, ca, rb, cb, vd, vm, vb1 and vb2) are ports of the core, labelled on metal.
+
+The 4.5 mA emitter path, from Q1's emitter strap through the e1 and e1l pins to RE1 and the bias ground rail, adds about 0.29 ohm, estimated from the kit's via and sheet resistances beside the drawing code. That moves the stack current by about 0.7 %. Only capacitance is extracted, so no simulated row sees it.
+
+.. image:: figures/layout.png
+
+The picture is written by ``make layout-figure`` from the GDS.
 
 Figures
 -------
@@ -231,4 +206,4 @@ Figures
 
 .. image:: figures/sequence_tt.png
 
-The plots are written by ``make figures`` (``python3 -m lna.figures``) from a typical-corner run of the schematic.
+The plots are written by ``make figures`` (``python3 -m lna.figures``) from a typical-corner run of the extracted core.

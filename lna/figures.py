@@ -12,6 +12,7 @@ import numpy as np
 
 from . import rawfile
 from .errors import MeasureError
+from .results import configured_netlist
 from .rf import SParameters, db20, mu
 
 RUNS = Path("build/signoff")
@@ -22,6 +23,12 @@ def raw_of(bench, name, corner="tt"):
     if not path.is_file():
         raise MeasureError(f"no raw file {path}; run 'signoff sim signoff/lna.toml {bench} --corner {corner}' first")
     return rawfile.read(path)
+
+
+def netlist_of(bench):
+    """'extracted core' when the run simulated the netlist extracted from the drawn core."""
+    folder = RUNS / f"lna.sim.{bench}"
+    return "extracted core" if configured_netlist(folder) == "extracted" else "schematic"
 
 
 def sparameters(bench):
@@ -51,7 +58,7 @@ def plot_gain(out):
         axes.plot(ghz, db20(data.s[:, 0, 0]), "--", label=f"S11, {label}")
     axes.axvspan(23.9, 24.35, color="0.85")
     finish(figure, axes, out / "sparameters_tt.png",
-           "S-parameters at tt, schematic, into 50 ohm with 30 fF", "dB", (-30, 25))
+           f"S-parameters at tt, {netlist_of('sp_hg')}, into 50 ohm with 30 fF", "dB", (-30, 25))
 
 
 def plot_stability(out):
@@ -60,7 +67,7 @@ def plot_stability(out):
         data = sparameters(bench)
         axes.plot(data.frequency / 1e9, mu(data.s), label=label)
     axes.axhline(1.0, color="k", linewidth=0.8)
-    finish(figure, axes, out / "stability_tt.png", "stability factor mu at tt, schematic", "mu", (0.95, 1.3))
+    finish(figure, axes, out / "stability_tt.png", f"stability factor mu at tt, {netlist_of('sp_hg')}", "mu", (0.95, 1.3))
 
 
 def plot_sequence(out):
@@ -70,7 +77,7 @@ def plot_sequence(out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     top.plot(time, supply)
     top.set_ylabel("VCC current (mA)")
-    top.set_title("dc bench at tt, schematic: supply, enable and reference sequence")
+    top.set_title(f"dc bench at tt, {netlist_of('dc')}: supply, enable and reference sequence")
     top.grid(True, alpha=0.4)
     for name, label in (("v(vcc)", "VCC"), ("v(xdut.x)", "X"), ("v(en)", "EN"), ("v(iref)", "IREF pin")):
         if plot.has(name):

@@ -129,3 +129,12 @@ def test_list_table_keeps_every_cell_in_order():
 def test_list_table_refuses_ragged_rows():
     with pytest.raises(ValueError):
         results.list_table("| a | b |\n|---|---|\n| 1 |", "run")
+
+
+def test_configured_netlist_reads_the_run_folder(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    assert results.configured_netlist(tmp_path) == "configured"
+    (tmp_path / "netlists" / "lna_core.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core a\n")
+    assert results.configured_netlist(tmp_path) == "extracted"
+    (tmp_path / "netlists" / "other.spice").write_text("* other, as written\n")
+    assert results.configured_netlist(tmp_path) == "configured"

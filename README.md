@@ -16,58 +16,73 @@ LNA24 is a 24.125 GHz low-noise amplifier for the receive path of a wearable vit
  IREF, EN, VDDL ─ bias (beta-helper mirror, VB2 string, X hold divider, enable sequencing)
 ```
 
-The coils are lumped models (Q of 12 at 24.125 GHz from an RL ladder, k = 0.7 within each transformer) outside the drawn core. The core `lna_core` holds every active part of the five blocks.
+The coils are lumped models (Q of 12 at 24.125 GHz from an RL ladder, k = 0.7 within each transformer) outside the drawn core. The core `lna_core` holds every active part of the five blocks and is drawn by a klayout.db script. Capacitors in RF current paths are cap_rfcmim, whose model carries their inductance.
 
 | file | block |
 |---|---|
 | design/input_stage.spice | Q1 (two Nx=6), emitter ballast RE1 with its RF bypass, base feed and cold-end bypass |
-| design/gain_step.spice | cap_cmim, rppd shunt and sg13_lv switch at the first base |
+| design/gain_step.spice | cap_rfcmim, rppd shunt and sg13_lv switch at the first base |
 | design/stage2.spice | Q2 (two Nx=4), CX and the damped bypass at X, both split to GND and VCC, base feed |
 | design/output_match.spice | DC block into the mixer load and the supply bypass |
 | design/bias.spice | beta-helper mirror, VB2 string, X hold divider, enable sequencing |
 | design/coils.spice | lumped coils and transformers |
-| design/lna_core.spice | the drawn core |
-| design/lna.spice | top: core, coils and estimated wire loads |
+| design/lna_core.spice | the drawn core, drawn by `layout/lna_core.py` |
+| design/lna.spice | top: core, coils, estimated wire loads and strap inductance |
 
 ## Results
 
-Every figure below comes from the schematic: the core is not drawn yet, and the model is not built yet. The figures were made by `signoff run signoff/lna.toml` on this commit, at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`. The run's verdict is SIGNOFF OPEN, because the rows in `signoff/pending` are not met yet.
+Every row of the amplifier is judged on the netlist extracted from the drawn core (capacitance only) inside the lumped coils. The figures were made by `make signoff` on this commit: `signoff run signoff/lna.toml` at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`, and its last column says which netlist made each figure. The run's verdict is SIGNOFF OPEN, because the rows in `signoff/pending` are not met yet. No figure comes from the model yet.
 
 | row | figure | limit | typical | worst (where) | from |
 |---|---|---|---|---|---|
-| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 16.864 | 14.629 (ss_hot) | schematic |
-| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 2.8663 | 3.6154 (ss_hot) | schematic |
-| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -19.549 | -11.231 (ff_cold) | schematic |
-| mu_hg (binding) | sp_hg.mu_min | ≥ 1 | 1.0102 | 1.0084 (ff_cold) | schematic |
-| mu_lg (binding) | sp_lg.mu_min | ≥ 1 | 1.0102 | 1.0084 (ff_cold) | schematic |
-| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 5.7803 | 6.5343 (ff_cold) | schematic |
+| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 16.861 | 14.639 (ss_hot) | extracted |
+| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 3.2109 | 3.9506 (ss_hot) | extracted |
+| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -28.613 | -13.981 (ff_cold) | extracted |
+| mu_hg (binding) | sp_hg.mu_min | ≥ 1 | 1.0055 | 1.0046 (ff_cold) | extracted |
+| mu_lg (binding) | sp_lg.mu_min | ≥ 1 | 1.0055 | 1.0046 (ff_cold) | extracted |
+| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 6.7326 | 7.4948 (ff_cold) | extracted |
 | ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | not measured | | |
 | ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | not measured | | |
-| pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.923 | 12.923 (tt) | schematic |
-| vce (binding) | dc.vce_max_v | ≤ 1.5 V | 1.3682 | 1.4485 (ff_hot) | schematic |
-| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 16.823 | 16.823 (tt) | schematic |
-| function (binding) | tran.gain_hg_db | ≥ 14 dB | 16.823 | 14.585 (ss_hot) | schematic |
-| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 117.4 | 134.95 (ss_hot) | schematic |
+| pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.953 | 12.953 (tt) | extracted |
+| vce (binding) | dc.vce_max_v | ≤ 1.5 V | 1.3809 | 1.4572 (ff_hot) | extracted |
+| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 16.815 | 16.815 (tt) | extracted |
+| function (binding) | tran.gain_hg_db | ≥ 14 dB | 16.815 | 14.589 (ss_hot) | extracted |
+| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 121.71 | 139.34 (ss_hot) | extracted |
 | model_gain (binding) | model.gain_err_db | ≤ 1 dB | not measured | | |
-| vce_mismatch (binding) | dc.vce_max_v | ≤ 1.5 V |  | 1.3761 (tt sample 11) | schematic |
-| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.627 (tt sample 11) | schematic |
+| vce_mismatch (binding) | dc.vce_max_v | ≤ 1.5 V |  | 1.3893 (tt sample 15) | extracted |
+| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.686 (tt sample 23) | extracted |
 | iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | not measured | | |
-| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 2.8663 | 2.8663 (tt) | schematic |
+| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 3.2109 | 3.2109 (tt) | extracted |
 
-The project adds one row of its own, vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V): the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high. It is missed at every corner (1.72 V at tt, 1.88 V at ff_hot) and stands in `signoff/pending`, and the datasheet requires IREF whenever EN is high. The figures at each corner, and the bench figures that no row judges, are in the datasheet.
+The drawn core itself is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 14.64 dB at ss_hot) give SIGNOFF PASS. The core measures 660 by 232 um, 153,120 um² (`lna_core.area_um2` of that run).
+
+The project adds one row of its own, vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V): the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high. It is missed at every corner (1.65 V at tt, 1.83 V at ff_hot on the extracted core) and stands in `signoff/pending`, and the datasheet requires IREF whenever EN is high. The figures at each corner, the crossings of the specification's ranges (all met, run by `make crossings`), the layout and the bench figures that no row judges are in the datasheet.
+
+![layout of lna_core](doc/figures/layout.png)
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Python 3.11 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. The Python packages are numpy and scikit-rf (with pytest for the tests), installed by the Makefile.
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, KLayout (its Python module draws the core), Python 3.11 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` on a configuration is signed off. The Python packages are numpy and scikit-rf (with pytest for the tests), installed by the Makefile.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages and runs every bench of the amplifier at the typical corner through `signoff sim` |
+| `make typical` | installs the Python packages, draws the core and runs every bench of the amplifier at the typical corner through `signoff sim`; it prints every row at tt, names the open ones, and fails only on a run that breaks or a miss that `signoff/pending` does not hold |
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 
-Other targets are `make signoff` (the whole sign-off run over corners and mismatch, as CI runs it), `make figures` (the datasheet plots from a typical run) and `make clean`. CI runs `.ci/run`, which calls `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and its wall time.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws `build/gds/lna_core.gds` from `layout/lna_core.py` |
+| `make signoff` | the whole sign-off of both configurations over corners and mismatch, as CI runs it |
+| `make datasheet` | the datasheet's result tables from the last `make signoff` |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI, and their table |
+| `make figures`, `make layout-figure` | the datasheet plots from a typical run, and the picture of the layout |
+| `make clean` | removes `build/` |
+
+CI runs `.ci/run`, which calls `make test` and `make layout`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and its wall time.
 
 ## Layout of the project
 
@@ -77,5 +92,6 @@ Other targets are `make signoff` (the whole sign-off run over corners and mismat
 | benches/ | ngspice testbenches; `fixture.spice` holds the supplies, logic drive and mixer load shared by the RF benches |
 | lna/ | measurement code (raw reader, S-parameters and mu, noise figure, tone gain, dc figures) and the plot generator |
 | tests/ | pytest tests with known answers; tests/cases/ holds their decks, tests/faults/ the planted faults |
-| signoff/ | lna.toml, the copy of the locked limits and the pending list |
+| layout/ | the klayout.db script that draws lna_core, and the picture writer |
+| signoff/ | lna.toml (the amplifier, kind models), lna_core.toml (the drawn core, kind analog), the copies of the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and figures |
