@@ -92,4 +92,4 @@ The first floorplan placed the VB2 diodes in the bias region, which fixed Q2 250
 Gain lost after extraction
 --------------------------
 
-With the coils tuned on the schematic, the extracted core gave 14.2 dB at tt and 11.8 dB at ss_hot, S11 of -5.3 dB at tt, and the S21 peak moved from 22.7 to 19.5 GHz (``signoff sim signoff/lna.toml sp_hg --corner tt,ss_hot,ff_cold`` on the extracted core). The extracted wiring adds 26 to 35 fF to each RF node (b1, e1, c1, e2, c2). The coils were tuned again on the extracted core, see the datasheet for the values and the figures.
+With the coils tuned on the schematic, the extracted core gave 14.2 dB at tt and 11.8 dB at ss_hot, S11 of -5.3 dB at tt, and the S21 peak moved from 22.7 to 19.5 GHz (``signoff sim signoff/lna.toml sp_hg --corner tt,ss_hot,ff_cold`` on the extracted core). The extracted wiring adds 26 to 35 fF to each RF node (b1, e1, c1, e2, c2). Removing each node's extracted capacitance in turn showed b1 as the main loss: its TopMetal1 strap to the gain step ran under the c1 pin (5.1 fF from base to collector) and its 12 by 10 um via stack added about 8 fF to ground. With the c1 and b1 pins swapped and the base stack cut to 3 by 3 um (it carries 18 uA), b1 has 0.5 fF to c1 and the gain at the old coil values rose from 14.2 to 15.4 dB at tt. The coils were then tuned again on the extracted core, see the datasheet for the values and the figures.
