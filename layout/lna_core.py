@@ -1,5 +1,4 @@
 # draws lna_core into build/gds/lna_core.gds; run with klayout -zz -r (see the Makefile)
-import math
 import os
 
 import klayout.db as db
@@ -88,9 +87,8 @@ def label(metal, text, x, y):
 
 
 def write():
-    folder = os.path.join(os.environ.get("LNA_ROOT", "."), "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    ly.write(os.path.join(folder, "lna_core.gds"))
+    os.makedirs("build/gds", exist_ok=True)
+    ly.write("build/gds/lna_core.gds")
 
 
 def rfcap(x, y, size=30, feed=20):
@@ -111,7 +109,7 @@ def topvias(x1, y1, x2, y2):
 
 
 def ptap(x, y, width):
-    """A substrate tie row of ptap1, Metal1 on top, tied to the Metal2 ground bus below it."""
+    """A substrate tie row of ptap1, one micron high."""
     device("ptap1", x, y, w=f"{width}u", l="1u")
 
 
@@ -373,7 +371,8 @@ def draw_damped():
     box("metal5", 75, 184, 84, 192)
     stack("metal3", "metal5", 78, 184, 84, 192)
     box("metal3", 78, 184, 121, 192)
-    for y, name in ((122, "rdg"), (202, "rdv")):
+    # rdg beside the lower capacitor, rdv beside the upper one
+    for y in (122, 202):
         device("rppd", 90, y, w="4u", l="0.5u", b=0)
         box("metal1", 90.02, y + 0.63, 93.98, y + 3.5)
         box("metal1", 90.02, y + 2, 119, y + 3.5)
@@ -384,7 +383,7 @@ def draw_damped():
 
     # X on Metal4 from the bias stub to the two damping resistors
     box("metal4", 116, 40, 274, 43)
-    box("metal4", 116, 40, 119, y + 3.5)
+    box("metal4", 116, 40, 119, 205.5)
 
 
 def draw_pins():
