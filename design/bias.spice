@@ -115,5 +115,4 @@ xmninv enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 * 2 um empties VB1 and Q1's 2.7 pF base bypass within a few ns
 xmvb1 vb1 enb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 
-
 .ends bias

@@ -17,5 +17,4 @@ xrpd nsw gnd gnd rppd w=0.5u l=20u b=0
 * 5 kohm gate resistor, far above the gate's reactance, keeps the gate floating at RF
 xrg lowgain ng gnd rppd w=0.5u l=10u b=0
 
-
 .ends gain_step

@@ -21,5 +21,4 @@ xcb1b b1c gnd gnd cap_rfcmim w=30u l=30u wfeed=20u
 * base feed, 1 kohm drops 18 mV of base current; matched by the reference's base rppd
 xrb1 vb1 b1c gnd rppd w=0.5u l=1.85u b=0
 
-
 .ends input_stage

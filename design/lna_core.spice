@@ -1,5 +1,5 @@
 * drawn core of LNA24: the active parts of the five blocks
-* The bias nets after vb1 are ports only so that the dc benches can probe them by one
+* The ports from vb1 on exist only so that the dc benches can probe those nets by one
 * name in the schematic and in the extracted, flat core.
 
 .include input_stage.spice

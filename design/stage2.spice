@@ -25,5 +25,4 @@ xcb2 b2c gnd gnd cap_rfcmim w=36u l=36u wfeed=30u
 * base feed, 1 kohm drops at most 32 mV of Q2's base current
 xrb2 vb2 b2c gnd rppd w=0.5u l=1.85u b=0
 
-
 .ends stage2

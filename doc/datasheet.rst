@@ -102,7 +102,7 @@ Bench figures that no row of the specification judges:
 
 .. include:: results_extras.rst
 
-``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le.
+``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.46 to 4.59 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most, and X stays within VCC/2 + 0.1 V +/- 0.15 V (1.155 V at ss_hot is the closest, 5 mV inside).
 
 Coils
 -----

@@ -84,6 +84,11 @@ pSD spacing at the VB2 divider
 
 The bottom resistor of the VB2 divider, drawn beside the second diode, left 0.29 um between its pSD and the diode's ring (pSD.b, 0.31 um). It was moved 1.3 um to the right.
 
+Low gain near its upper limit
+-----------------------------
+
+After the first tuning on the extracted core the low-gain mode reached 7.67 dB at ff_cold, inside the 8 dB limit but above the 7.5 dB aimed for, because the low-gain figure barely moves with the corners while the high-gain figure does. The gain step's shunt rppd was widened from 30 to 36 um (about 8.7 to 7.2 ohm), which lowers low gain by about 0.3 dB at every corner. It is now 6.47 to 7.49 dB.
+
 Transformer pins spread across the core
 ---------------------------------------
 

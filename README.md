@@ -31,7 +31,7 @@ The coils are lumped models (Q of 12 at 24.125 GHz from an RL ladder, k = 0.7 wi
 
 ## Results
 
-Every row of the amplifier is judged on the netlist extracted from the drawn core (capacitance only) inside the lumped coils. The figures were made by `make signoff` on this commit: `signoff run signoff/lna.toml` at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`, and its last column says which netlist made each figure. The run's verdict is SIGNOFF OPEN, because the rows in `signoff/pending` are not met yet. No figure comes from the model yet.
+Every row of the amplifier is judged on the netlist extracted from the drawn core (capacitance only) inside the lumped coils. The figures were made by `signoff run signoff/lna.toml` (the first half of `make signoff`) on the design of this commit, at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`, and its last column says which netlist made each figure. The run's verdict is SIGNOFF OPEN, because the rows in `signoff/pending` are not met yet. No figure comes from the model yet.
 
 | row | figure | limit | typical | worst (where) | from |
 |---|---|---|---|---|---|
