@@ -39,7 +39,7 @@ save v(xdut.cr) v(xdut.er)
 save v(xdut.ca) v(xdut.rb)
 save v(xdut.cb) v(xdut.vb1)
 save v(xdut.vb2) v(xdut.vd) v(xdut.vm)
-save @r.xdut.xle.rdc[i]
+save @r.xdut.xinput.xle.rdc[i]
 tran 0.5n 16u 0 1n
 write dc.raw
 
