@@ -1,9 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
-BENCHES = dc dc_iref_loss sp_hg sp_lg noise_hg tran
+BENCHES = dc dc_iref_loss sp_hg sp_lg noise_hg tran model
 
-.PHONY: deps test typical figures signoff clean layout layout-figure datasheet
+.PHONY: deps test typical figures sweep signoff clean layout layout-figure datasheet
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -27,7 +27,18 @@ figures: deps layout
 	@for bench in $(FIGURE_BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 >/dev/null || true; \
 	done
+	$(SIGNOFF) sim benches/figures.toml noise_band --corner tt --samples 0 \
+		--out build/signoff/figures.sim.noise_band >/dev/null || true
 	$(PYTHON) -m lna.figures --out doc/figures
+
+# power sweep of the extracted amplifier at tt in both modes, against the stage model of the
+# same run; signoff sim exits 1 on a missed row, and lna.power_sweep fails on any missing run
+SWEEP_OUT = build/signoff/sweep
+sweep: deps layout
+	$(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	rm -rf $(SWEEP_OUT)
+	$(SIGNOFF) sim benches/sweep.toml sweep model --corner tt --samples 0 --out $(SWEEP_OUT) || [ $$? -eq 1 ]
+	$(PYTHON) -m lna.power_sweep $(SWEEP_OUT) --table doc/sweep_table.rst --figure doc/figures/sweep_tt.png
 
 # shortest bench of each block at the crossings, outside CI
 # signoff sim exits 1 on a missed row, which the table records, and also when a run gives no
@@ -62,7 +73,8 @@ RUN = build/signoff/lna/spec
 datasheet: deps
 	$(PYTHON) -m lna.results corners $(RUN)/values.csv --rst > build/results_corners.rst
 	$(PYTHON) -m lna.results extras $(RUN)/values.csv --rst > build/results_extras.rst
-	mv build/results_corners.rst build/results_extras.rst doc/
+	$(PYTHON) -m lna.results model $(RUN)/values.csv --rst > build/model_parameters.rst
+	mv build/results_corners.rst build/results_extras.rst build/model_parameters.rst doc/
 	$(PYTHON) -m lna.results summary $(RUN)/values.csv
 
 signoff: deps layout

@@ -4,3 +4,7 @@ class MeasureError(Exception):
 
 class RawFileError(MeasureError):
     """A raw file is missing, incomplete or not in ngspice raw format."""
+
+
+class ModelError(MeasureError):
+    """The stage model cannot be formed from its parameters or its runs."""

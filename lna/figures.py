@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import rawfile
+from . import noise, rawfile
 from .errors import MeasureError
 from .results import configured_netlist
 from .rf import SParameters, db20, mu
@@ -18,16 +18,25 @@ from .rf import SParameters, db20, mu
 RUNS = Path("build/signoff")
 
 
+# benches of the datasheet's plots alone live in benches/figures.toml
+CONFIGS = {"noise_band": ("figures", "benches/figures.toml")}
+
+
+def run_folder(bench):
+    return RUNS / f"{CONFIGS.get(bench, ('lna',))[0]}.sim.{bench}"
+
+
 def raw_of(bench, name, corner="tt"):
-    path = RUNS / f"lna.sim.{bench}" / "spec" / bench / corner / name
+    path = run_folder(bench) / "spec" / bench / corner / name
     if not path.is_file():
-        raise MeasureError(f"no raw file {path}; run 'signoff sim signoff/lna.toml {bench} --corner {corner}' first")
+        config = CONFIGS.get(bench, (None, "signoff/lna.toml"))[1]
+        raise MeasureError(f"no raw file {path}; run 'signoff sim {config} {bench} --corner {corner}' first")
     return rawfile.read(path)
 
 
 def netlist_of(bench):
     """'extracted core' when the run simulated the netlist extracted from the drawn core."""
-    folder = RUNS / f"lna.sim.{bench}"
+    folder = run_folder(bench)
     return "extracted core" if configured_netlist(folder) == "extracted" else "schematic"
 
 
@@ -70,6 +79,25 @@ def plot_stability(out):
     finish(figure, axes, out / "stability_tt.png", f"stability factor mu at tt, {netlist_of('sp_hg')}", "mu", (0.95, 1.3))
 
 
+def plot_noise(out):
+    plot = rawfile.select_plot(raw_of("noise_band", "noise_band.raw"), ["inoise_spectrum"])
+    ghz = plot.scale / 1e9
+    figure_db = 10 * np.log10(noise.noise_factor(np.real(plot.vector("inoise_spectrum")), 50.0))
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    axes.plot(ghz, figure_db, label="high gain")
+    axes.axvspan(23.9, 24.35, color="0.85")
+    axes.set_xlim(ghz[0], ghz[-1])
+    axes.set_ylim(0, 8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("noise figure (dB)")
+    axes.set_title(f"noise figure at tt, {netlist_of('noise_band')}, source noise at 290 K")
+    axes.grid(True, alpha=0.4)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "noise_tt.png")
+    plt.close(figure)
+
+
 def plot_sequence(out):
     plot = raw_of("dc", "dc.raw")[0]
     time = plot.scale * 1e6
@@ -100,6 +128,7 @@ def main(argv=None):
     try:
         plot_gain(out)
         plot_stability(out)
+        plot_noise(out)
         plot_sequence(out)
     except MeasureError as error:
         print(f"figures: {error}", file=sys.stderr)

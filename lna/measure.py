@@ -82,6 +82,30 @@ def measure_tone(options):
     ]
 
 
+def sweep_curve(options):
+    """Available input and output power of each step of a staircase run, in dBm."""
+    plot = rawfile.select_plot(_load_plots(options.rawfile), [options.source, options.node], options.plot)
+    if plot.scale_name.lower() != "time":
+        raise MeasureError(f"plot '{plot.plotname}' is not a transient (its scale is {plot.scale_name})")
+    source, output = tone.staircase(
+        plot.scale, plot.real_vector(options.source), plot.real_vector(options.node),
+        options.freq, options.hold, options.measure,
+    )
+    input_dbm = 10.0 * np.log10(source ** 2 / (8.0 * options.rs) / 1e-3)
+    output_dbm = 10.0 * np.log10(output ** 2 / (2.0 * options.rload) / 1e-3)
+    return input_dbm, output_dbm
+
+
+def measure_sweep(options):
+    input_dbm, output_dbm = sweep_curve(options)
+    ip1db, op1db = tone.one_db_point(input_dbm, output_dbm)
+    return [
+        (f"gain_{options.name}_db", float(output_dbm[0] - input_dbm[0])),
+        (f"ip1db_{options.name}_dbm", ip1db),
+        (f"op1db_{options.name}_dbm", op1db),
+    ]
+
+
 def measure_dc(options):
     plots = _load_plots(options.rawfile)
     if options.plot is not None:
@@ -147,6 +171,9 @@ kinds:
   tone   RAWFILE --node VECTOR --name NAME [--freq F] [--pavs-dbm P]
          [--rload OHM] [--cycles N] [--plot N]
          prints NAME and NAME_h2_dbc
+  sweep  RAWFILE --source VECTOR --node VECTOR --name NAME --hold N
+         [--measure N] [--rs OHM] [--rload OHM] [--freq F] [--plot N]
+         prints gain_NAME_db, ip1db_NAME_dbm and op1db_NAME_dbm
   dc     RAWFILE --window T0 T1 [--vcc-source SOURCE NODE] [--edge T]
          [--supply SOURCE NODE]... [--current-supply NODE SOURCE]...
          [--vce COLLECTOR,EMITTER]... [--node NAME=VECTOR]...
@@ -200,6 +227,20 @@ def build_parser():
                     help="load resistance (default 50)")
     tn.add_argument("--cycles", type=int, default=20, metavar="N",
                     help="whole periods at the end of the run (default 20)")
+
+    sw = add_kind("sweep", "small-signal gain and 1 dB point from a staircase of input levels",
+                  measure_sweep)
+    sw.add_argument("--source", required=True, metavar="VECTOR",
+                    help="EMF of the source, e.g. v(emf); each step's available power is read from it")
+    sw.add_argument("--node", required=True, metavar="VECTOR", help="output vector, e.g. v(rfout)")
+    sw.add_argument("--name", required=True, help="figure name part, e.g. hg")
+    sw.add_argument("--hold", type=int, required=True, metavar="N", help="periods in each step")
+    sw.add_argument("--measure", type=int, default=4, metavar="N",
+                    help="periods measured at the end of each step (default 4)")
+    sw.add_argument("--rs", type=float, default=50.0, metavar="OHM", help="source resistance (default 50)")
+    sw.add_argument("--rload", type=float, default=50.0, metavar="OHM", help="load resistance (default 50)")
+    sw.add_argument("--freq", type=float, default=24.125e9, metavar="F",
+                    help="tone frequency in Hz (default 24.125e9)")
 
     dcp = add_kind("dc", "supply power, start-up time and VCE from one long transient", measure_dc)
     dcp.add_argument("--window", type=float, nargs=2, metavar=("T0", "T1"),

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import sys
 import tomllib
@@ -50,6 +51,11 @@ def configured_netlist(run):
     return "configured"
 
 
+def source_of(row, netlist):
+    """Where a row's figure comes from: the model (whose stage benches simulate the netlist) or the netlist."""
+    return f"model ({netlist} stages)" if row["figure"].startswith("model.") else netlist
+
+
 def summary(rows, values, configured="configured"):
     lines = ["| row | figure | limit | typical | worst (where) | from |", "|---|---|---|---|---|---|"]
     for row in rows:
@@ -62,19 +68,22 @@ def summary(rows, values, configured="configured"):
         typical_text = f"{float(typical[0]['value']):.5g}" if typical else ""
         value, where = worst(row, records)
         netlists = sorted({configured if r["netlist"] == "configured" else r["netlist"] for r in records})
+        sources = ", ".join(source_of(row, netlist) for netlist in netlists)
         lines.append(f"| {row['name']} ({kind}) | {row['figure']} | {limit_text(row)} | {typical_text} "
-                     f"| {value:.5g} ({where}) | {', '.join(netlists)} |")
+                     f"| {value:.5g} ({where}) | {sources} |")
     return "\n".join(lines)
 
 
-def corners(rows, values):
-    lines = ["| row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+def corners(rows, values, configured="configured"):
+    lines = ["| row | unit | " + " | ".join(CORNERS) + " | from |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
         records = {r["where"]: r for r in values.get(row["name"], []) if r["where"] in CORNERS}
         if not records or row.get("samples"):
             continue
         cells = [f"{float(records[c]['value']):.5g}" if c in records else "" for c in CORNERS]
-        lines.append(f"| {row['name']} | " + " | ".join(cells) + " |")
+        netlists = sorted({configured if r["netlist"] == "configured" else r["netlist"] for r in records.values()})
+        sources = ", ".join(source_of(row, netlist) for netlist in netlists)
+        lines.append(f"| {row['name']} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {sources} |")
     return "\n".join(lines)
 
 
@@ -206,6 +215,55 @@ def extras(runs):
     return "\n".join(lines)
 
 
+def _impedance(pair):
+    real, imag = pair
+    return f"{real:.1f} {'+' if imag >= 0 else '-'} j{abs(imag):.1f}"
+
+
+def _db(factor):
+    return 10.0 * math.log10(factor)
+
+
+MODEL_ROWS = [
+    ("Q1 collector current", "mA", lambda r: f"{abs(r['operating_point']['input_hg']['ic1_ma']):.3f}"),
+    ("Zout1, high gain", "ohm", lambda r: _impedance(r["interface"]["zout1_hg_ohm"])),
+    ("Zout1, low gain", "ohm", lambda r: _impedance(r["interface"]["zout1_lg_ohm"])),
+    ("Zin2", "ohm", lambda r: _impedance(r["interface"]["zin2_ohm"])),
+    ("input stage gain, high gain", "dB", lambda r: f"{r['stages']['input_hg']['gain_db']:.2f}"),
+    ("input stage gain, low gain", "dB", lambda r: f"{r['stages']['input_lg']['gain_db']:.2f}"),
+    ("second stage gain, high gain", "dB", lambda r: f"{r['stages']['second_hg']['gain_db']:.2f}"),
+    ("second stage gain, low gain", "dB", lambda r: f"{r['stages']['second_lg']['gain_db']:.2f}"),
+    ("input stage noise figure", "dB", lambda r: f"{_db(r['stages']['input_hg']['noise_factor']):.2f}"),
+    ("second stage noise figure", "dB", lambda r: f"{_db(r['stages']['second_hg']['noise_factor']):.2f}"),
+    ("input stage IP1dB, high gain", "dBm", lambda r: f"{r['stages']['input_hg']['ip1db_dbm']:.1f}"),
+    ("input stage IP1dB, low gain", "dBm", lambda r: f"{r['stages']['input_lg']['ip1db_dbm']:.1f}"),
+    ("second stage IP1dB, high gain", "dBm", lambda r: f"{r['stages']['second_hg']['ip1db_dbm']:.1f}"),
+    ("second stage IP1dB, low gain", "dBm", lambda r: f"{r['stages']['second_lg']['ip1db_dbm']:.1f}"),
+    ("largest fit residual (rms)", "dB",
+     lambda r: f"{max(stage['fit_rms_db'] for stage in r['stages'].values()):.3f}"),
+    ("amplifier gain, high gain (AC)", "dB", lambda r: f"{r['amplifier']['gain_hg_db']:.2f}"),
+    ("amplifier noise figure (.noise)", "dB", lambda r: f"{r['amplifier']['nf_db']:.2f}"),
+]
+
+
+def model_table(runs):
+    """Stage parameters of the model bench at each corner, from each run's parameter file."""
+    records = {}
+    for corner in CORNERS:
+        path = runs / "model" / corner / "model" / "model_parameters.json"
+        if not path.is_file():
+            raise KeyError(f"no model parameters at {corner} ({path})")
+        records[corner] = json.loads(path.read_text())
+    lines = ["| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, unit, value in MODEL_ROWS:
+        try:
+            cells = [value(records[corner]) for corner in CORNERS]
+        except (KeyError, TypeError, ValueError) as error:
+            raise KeyError(f"model parameters lack {name}: {error}") from None
+        lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 CROSSINGS = ["ss_cold_2v6", "ff_hot_2v4", "tt_hot_2v4", "ff_cold_2v4", "tt_passives_wcs", "tt_passives_bcs"]
 CROSSING_FIGURES = [
     "sp_hg.gain_db", "sp_hg.s11_db", "sp_hg.mu_min", "sp_lg.gain_db", "sp_lg.mu_min",
@@ -301,13 +359,13 @@ def list_table(markdown, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.results", description=__doc__)
-    parser.add_argument("table", choices=["summary", "corners", "extras", "crossings", "typical"])
+    parser.add_argument("table", choices=["summary", "corners", "extras", "model", "crossings", "typical"])
     parser.add_argument("values_file", nargs="?", metavar="VALUES", help="values.csv, in place of --values")
     parser.add_argument("--values", default="build/signoff/lna/spec/values.csv")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
     parser.add_argument("--config", default="signoff/lna.toml", help="adds its own rows and benches (typical)")
     parser.add_argument("--pending", default="signoff/pending", help="open rows and parts (typical)")
-    parser.add_argument("--rst", action="store_true", help="an RST list-table (summary, corners, extras)")
+    parser.add_argument("--rst", action="store_true", help="an RST list-table (summary, corners, extras, model)")
     arguments = parser.parse_args(argv)
     if arguments.values_file:
         arguments.values = arguments.values_file
@@ -334,8 +392,8 @@ def main(argv=None):
         if arguments.table == "crossings":
             print(crossings_table(rows, values, folder))
             return 0
-        table = {"extras": lambda: extras(folder), "summary": lambda: summary(rows, values, configured_netlist(folder.parent)),
-                 "corners": lambda: corners(rows, values)}[arguments.table]()
+        table = {"extras": lambda: extras(folder), "model": lambda: model_table(folder), "summary": lambda: summary(rows, values, configured_netlist(folder.parent)),
+                 "corners": lambda: corners(rows, values, configured_netlist(folder.parent))}[arguments.table]()
         print(list_table(table, folder) if arguments.rst else table)
     except (KeyError, ValueError) as error:
         print(f"results: {error.args[0]}", file=sys.stderr)

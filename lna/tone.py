@@ -77,3 +77,50 @@ def harmonic_dbc(fundamental, harmonic):
     if fundamental <= 0 or harmonic <= 0:
         raise MeasureError("harmonic level is zero, dBc cannot be computed")
     return float(20.0 * np.log10(harmonic / fundamental))
+
+
+def staircase(time, source, output, frequency, hold_periods, measure_periods):
+    """Fundamental amplitudes of the source and the output at the end of each step of a staircase.
+
+    Each step lasts hold_periods whole periods from the start of the run; the last
+    measure_periods of it are measured, after the networks have settled.
+    """
+    time, source = check_time(time, source)
+    _, output = check_time(time, output)
+    if not 0 < measure_periods < hold_periods:
+        raise MeasureError("the measured periods must lie inside each step")
+    step = hold_periods / frequency
+    steps = (time[-1] - time[0]) / step
+    count = int(round(steps))
+    if count < 2 or abs(steps - count) > 1e-3:
+        raise MeasureError(f"run of {time[-1] - time[0]:.6g} s is not a whole number of steps of {step:.6g} s")
+
+    source_amplitude, output_amplitude = [], []
+    for index in range(count):
+        inside = time <= time[0] + (index + 1) * step + 1e-6 / frequency
+        source_amplitude.append(
+            harmonic_amplitudes(time[inside], source[inside], frequency, measure_periods, (1,))[1])
+        output_amplitude.append(
+            harmonic_amplitudes(time[inside], output[inside], frequency, measure_periods, (1,))[1])
+    source_amplitude = np.array(source_amplitude)
+    if np.any(np.diff(source_amplitude) <= 0):
+        raise MeasureError("the source does not rise at every step")
+    return source_amplitude, np.array(output_amplitude)
+
+
+def one_db_point(input_dbm, output_dbm):
+    """Input and output level where the gain first falls 1 dB below its value at the lowest level."""
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    output_dbm = np.asarray(output_dbm, dtype=float)
+    if input_dbm.size < 2 or input_dbm.size != output_dbm.size or np.any(np.diff(input_dbm) <= 0):
+        raise MeasureError("a compression curve needs rising input levels with one output each")
+    compression = (output_dbm[0] - input_dbm[0]) - (output_dbm - input_dbm)
+    beyond = np.nonzero(compression >= 1.0)[0]
+    if beyond.size == 0:
+        raise MeasureError(f"the curve compresses by {compression.max():.2f} dB at most, not 1 dB")
+    upper = int(beyond[0])
+    lower = upper - 1
+    weight = (1.0 - compression[lower]) / (compression[upper] - compression[lower])
+    level = input_dbm[lower] + weight * (input_dbm[upper] - input_dbm[lower])
+    gain = output_dbm[0] - input_dbm[0] - 1.0
+    return float(level), float(level + gain)

@@ -28,7 +28,7 @@ def measure_fails(*arguments, match, **keywords):
 def test_help_lists_every_kind():
     result = run_measure("--help")
     assert result.returncode == 0
-    for kind in ("sp", "noise", "tone", "dc"):
+    for kind in ("sp", "noise", "tone", "sweep", "dc"):
         assert f"  {kind} " in result.stdout
 
 
@@ -132,3 +132,24 @@ def test_truncated_file_fails(spice, tmp_path):
     short = tmp_path / "short.raw"
     short.write_bytes(buffer[: len(buffer) - 100])
     measure_fails("sp", short, match="expected")
+
+
+def test_sweep_of_a_tanh_limiter(spice):
+    raw = spice.raw("tanh_sweep.cir", "tanh_sweep.raw")
+    figures = measure_ok("sweep", raw, "--source", "v(emf)", "--node", "v(out)", "--hold", "10", "--name", "t")
+    assert list(figures) == ["gain_t_db", "ip1db_t_dbm", "op1db_t_dbm"]
+    assert figures["gain_t_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["ip1db_t_dbm"] == pytest.approx(-12.94, abs=0.05)
+    assert figures["op1db_t_dbm"] == pytest.approx(-13.94, abs=0.05)
+
+
+def test_sweep_without_compression_fails(spice):
+    raw = spice.raw("tanh_sweep.cir", "tanh_sweep.raw")
+    measure_fails("sweep", raw, "--source", "v(emf)", "--node", "v(in)", "--hold", "10", "--name", "t",
+                  match="not 1 dB")
+
+
+def test_sweep_with_a_wrong_step_length_fails(spice):
+    raw = spice.raw("tanh_sweep.cir", "tanh_sweep.raw")
+    measure_fails("sweep", raw, "--source", "v(emf)", "--node", "v(out)", "--hold", "7", "--name", "t",
+                  match="whole number of steps")

@@ -64,3 +64,49 @@ def test_zero_tone_fails():
     amplitudes = tone.harmonic_amplitudes(time, np.zeros_like(time), FREQUENCY, 20)
     with pytest.raises(MeasureError):
         tone.tone_gain_db(amplitudes[1], 50, -40)
+
+
+def staircase_run(amplitudes, hold=10, per_period=80):
+    time = jittered_time(hold * len(amplitudes) + 1, per_period)
+    time = time[time <= hold * len(amplitudes) * PERIOD]
+    time = np.append(time, hold * len(amplitudes) * PERIOD)
+    step = np.minimum((time / (hold * PERIOD)).astype(int), len(amplitudes) - 1)
+    source = np.asarray(amplitudes)[step] * np.sin(2 * np.pi * FREQUENCY * time)
+    return time, source
+
+
+def test_staircase_reads_each_step():
+    amplitudes = [1e-3, 0.1, 0.3, 0.6]
+    time, source = staircase_run(amplitudes)
+    output = 0.5 * np.tanh(4.0 * source)
+    read_source, read_output = tone.staircase(time, source, output, FREQUENCY, 10, 4)
+    assert read_source == pytest.approx(amplitudes, rel=1e-3)
+    # tanh(4 x)/2 is linear at 1 mV: gain 2; the last step is deep in compression
+    assert read_output[0] == pytest.approx(2e-3, rel=1e-3)
+    assert read_output[-1] / amplitudes[-1] < 1.0
+
+
+def test_staircase_refuses_a_partial_step_and_a_falling_source():
+    time, source = staircase_run([1e-3, 0.1, 0.3])
+    cut = time <= 25 * PERIOD
+    with pytest.raises(MeasureError, match="whole number of steps"):
+        tone.staircase(time[cut], source[cut], source[cut], FREQUENCY, 10, 4)
+    time, source = staircase_run([0.3, 0.1, 0.2])
+    with pytest.raises(MeasureError, match="does not rise"):
+        tone.staircase(time, source, source, FREQUENCY, 10, 4)
+
+
+def test_one_db_point_both_orders_of_compression():
+    levels = np.array([-40.0, -20.0, -18.0, -16.0])
+    # compression 0, 0.5, 1.5, 3 dB: the point lies halfway from -20 to -18 dBm
+    output = levels + 10.0 - np.array([0.0, 0.5, 1.5, 3.0])
+    assert tone.one_db_point(levels, output) == pytest.approx((-19.0, -10.0), abs=1e-9)
+    # compression 0, 0.9, 1.0: the point is the last level
+    output = levels[:3] + 10.0 - np.array([0.0, 0.9, 1.0])
+    assert tone.one_db_point(levels[:3], output)[0] == pytest.approx(-18.0, abs=1e-9)
+
+
+def test_one_db_point_not_reached():
+    levels = np.array([-40.0, -20.0, -18.0])
+    with pytest.raises(MeasureError, match="not 1 dB"):
+        tone.one_db_point(levels, levels + 10.0 - np.array([0.0, 0.2, 0.6]))

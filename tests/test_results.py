@@ -138,3 +138,43 @@ def test_configured_netlist_reads_the_run_folder(tmp_path):
     assert results.configured_netlist(tmp_path) == "extracted"
     (tmp_path / "netlists" / "other.spice").write_text("* other, as written\n")
     assert results.configured_netlist(tmp_path) == "configured"
+
+
+def test_corners_mark_where_each_figure_comes_from():
+    rows = [{"name": "gain", "figure": "sp.gain_db", "unit": "dB"},
+            {"name": "compression", "figure": "model.ip1db_hg_dbm", "unit": "dBm"}]
+    records = {
+        "gain": [{"where": "tt", "value": "16.9", "netlist": "configured"}],
+        "compression": [{"where": "tt", "value": "-18.8", "netlist": "configured"}],
+    }
+    lines = results.corners(rows, records, "extracted").splitlines()
+    assert lines[2] == "| gain | dB | 16.9 |  |  |  |  | extracted |"
+    assert lines[3] == "| compression | dBm | -18.8 |  |  |  |  | model (extracted stages) |"
+
+
+def model_record(gain):
+    stage = {"gain_db": gain, "noise_factor": 2.0, "ip1db_dbm": -18.04, "fit_rms_db": 0.05}
+    return {
+        "operating_point": {"input_hg": {"ic1_ma": -4.5159}},
+        "interface": {"zout1_hg_ohm": [13.63, -31.13], "zout1_lg_ohm": [28.0, -60.6], "zin2_ohm": [8.48, 14.81]},
+        "stages": {name: dict(stage) for name in ("input_hg", "input_lg", "second_hg", "second_lg")},
+        "amplifier": {"gain_hg_db": 16.86, "nf_db": 3.21},
+    }
+
+
+def test_model_table_reads_each_corner(tmp_path):
+    import json
+
+    for number, corner in enumerate(results.CORNERS):
+        folder = tmp_path / "model" / corner / "model"
+        folder.mkdir(parents=True)
+        (folder / "model_parameters.json").write_text(json.dumps(model_record(12.0 + number)))
+    lines = results.model_table(tmp_path).splitlines()
+    assert "| Q1 collector current | mA | 4.516 | 4.516 | 4.516 | 4.516 | 4.516 |" in lines
+    assert "| Zout1, high gain | ohm | 13.6 - j31.1 | 13.6 - j31.1 | 13.6 - j31.1 | 13.6 - j31.1 | 13.6 - j31.1 |" in lines
+    assert "| input stage gain, high gain | dB | 12.00 | 13.00 | 14.00 | 15.00 | 16.00 |" in lines
+    assert "| input stage noise figure | dB | 3.01 | 3.01 | 3.01 | 3.01 | 3.01 |" in lines
+
+    (tmp_path / "model" / "ff_cold" / "model" / "model_parameters.json").unlink()
+    with pytest.raises(KeyError, match="ff_cold"):
+        results.model_table(tmp_path)
