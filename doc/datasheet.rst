@@ -16,7 +16,7 @@ The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 32 um sg13_lv 
 
 Every capacitor in an RF current path is a cap_rfcmim, whose model carries the plate's and the feed's inductance and its substrate network. Each is sized so that its series resonance lies above the band: CE1 and CB1 are two 30 um plates each (about 37 GHz), each half of CX and CB2 one 36 um plate (about 30 GHz), CDC a 28 um plate and the supply bypass four 30 um plates.
 
-The coils are lumped models outside the drawn core. Each winding has a quality factor of 12 at 24.125 GHz from a DC resistance and one skin-effect rung whose loss rises with frequency, windings of one transformer couple with k = 0.7 at 24.125 GHz, and every winding end carries an estimated shunt capacitance of 8 fF. No coupling between separate coils is modelled.
+The coils are lumped models outside the drawn core, grouped in ``design/lna.spice`` into the input network (T1, Le and the emitter straps), the interstage (T2 and the strap at X) and the output network (Lc). Each winding has a quality factor of 12 at 24.125 GHz from a DC resistance and one skin-effect rung whose loss rises with frequency, windings of one transformer couple with k = 0.7 at 24.125 GHz, and every winding end carries an estimated shunt capacitance of 8 fF. No coupling between separate coils is modelled.
 
 Ports
 -----
@@ -61,13 +61,42 @@ Ports
      - 0 or VDDL
      - high selects the low-gain mode
 
+Modes and control
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - LOWGAIN
+     - VDDL
+     - state
+   * - low
+     - any
+     - any
+     - off: Q1 and Q2 carry no current, VB2 is off and X is held near VCC/2, supply current 30 uA or less
+   * - high
+     - low
+     - present
+     - high gain
+   * - high
+     - high
+     - present
+     - low gain, about 10 dB below high gain
+   * - any
+     - any
+     - missing
+     - off, as with EN low
+
+The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 139 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes. EN and LOWGAIN are driven at VDDL level.
+
 Measurement conventions
 -----------------------
 
-S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles.
+S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles. Input power is the power available from the 50 ohm source, and the input 1 dB compression point is the available input power at which the gain has fallen 1 dB below its value at -40 dBm.
 
-Operating conditions
---------------------
+Operating conditions and limits of use
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -88,21 +117,66 @@ IREF must not be removed while EN is high. When it is lost for 300 ns with EN hi
 Results
 -------
 
-Every figure below comes from ``make signoff`` (``signoff run signoff/lna.toml``) on the netlist that Magic extracts from the drawn core, with capacitance only, inside the lumped coils and the wire loads of ``design/lna.spice``. The tables are written by ``make datasheet`` (``python3 -m lna.results corners`` and ``extras`` with ``--rst``) from that run's ``build/signoff/lna/spec``. The run's verdict is SIGNOFF OPEN because the model rows and the IREF-loss row in ``signoff/pending`` are not met yet. ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction and its own row, gain_hg at every corner, with SIGNOFF PASS.
+Every figure below comes from ``make signoff`` (``signoff run signoff/lna.toml``) on the netlist that Magic extracts from the drawn core, with capacitance only, inside the lumped coils and the wire loads of ``design/lna.spice``. The compression rows, the model's agreement and IIP3 come from the stage model, whose stage benches simulate that same extracted netlist at each corner. The tables are written by ``make datasheet`` (``python3 -m lna.results corners``, ``extras`` and ``model`` with ``--rst``) from that run's ``build/signoff/lna/spec``. The run's verdict is SIGNOFF OPEN because the IREF-loss row in ``signoff/pending`` is not met. ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction and its own row, gain_hg at every corner, with SIGNOFF PASS.
 
-Rows of the specification at each corner:
+Rows of the specification at each corner (the last column says whether a figure comes from the extracted netlist or from the model):
 
 .. include:: results_corners.rst
 
 The worst cases on the extracted core, with their margins, are: high gain 14.64 dB at ss_hot (0.64 dB), noise figure 3.95 dB at ss_hot (1.05 dB), S11 -13.98 dB at ff_cold (5.98 dB), mu 1.0046 at ff_cold and ff_hot, low gain 6.47 to 7.49 dB (0.51 dB to the 8 dB limit), and Vce 1.457 V at ff_hot (43 mV). mu is least at 1 GHz, where both ports reflect nearly all power, and lies above 1.02 from 5 to 60 GHz at tt (see the stability plot). Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.69 dB and the highest Vce 1.389 V. The stretch noise figure of 3.5 dB at typical is met (3.21 dB).
 
-High gain spreads from 14.6 dB (ss_hot) to 18.7 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window and stability allow. The compression rows (ip1db_hg, ip1db_lg), the model's agreement (model_gain) and the stretch row iip3 come from the stage model, which is not built yet.
+High gain spreads from 14.6 dB (ss_hot) to 18.7 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window and stability allow. The model's input 1 dB compression point is least at ff_cold in high gain, -20.79 dBm (1.21 dB inside the -22 dBm limit), and at ss_cold in low gain, -9.71 dBm (6.29 dB inside -16 dBm). The model's gain lies within 0.016 dB of the transistors' at every corner (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -11.82 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after four of its nine units and so cuts the stack current to about 2.6 mA, is caught by ip1db_hg at four corners (-24.78 dBm at ff_cold) in the same run.
 
 Bench figures that no row of the specification judges:
 
 .. include:: results_extras.rst
 
 ``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.46 to 4.59 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most, and X stays within VCC/2 + 0.1 V +/- 0.15 V (1.155 V at ss_hot is the closest, 5 mV inside).
+
+Stage model
+-----------
+
+``lna/model.py`` describes each stage by a small-signal power gain, a noise factor and a compression curve, and cascades the two stages. The first stage's gain is its available gain, the second stage's its transducer gain into 50 ohm with 30 fF. Signals are carried as normalised amplitudes, a = sqrt(2 P). The compression curve of each stage is a tanh limiter,
+
+.. math::
+
+   b(t) = b_\mathrm{sat} \tanh\left(\frac{a_1\, a(t)}{b_\mathrm{sat}}\right), \qquad a_1^2 = G,
+
+whose fundamental falls 1 dB below the straight line at a_1 a = 0.7127 b_sat. Its third-order term is a_3 = -a_1^3 / (3 b_sat^2), so a stage's IIP3 amplitude is sqrt(4/3 |a_1/a_3|) = 2 b_sat / a_1. The cascade takes:
+
+- gain: the product of the stage gains, G = G_A1 G_T2;
+- noise: Friis, F = F_1 + (F_2 - 1) / G_A1, with F_2 taken with the first stage's output impedance as its source;
+- compression: the cascade of 1 dB points, 1 / P_1dB = 1 / P_1dB,1 + G_A1 / P_1dB,2, in watts referred to the input;
+- IIP3: a two-tone run of the two tanh curves in series at -50 dBm per tone (``model.iip3_dbm``), which agrees with the composed third-order term a_3 = a_1,2 a_3,1 + a_3,2 a_1,1^3 (``model.iip3_cubic_dbm``) to within 0.01 dB.
+
+Stage benches
+~~~~~~~~~~~~~
+
+The model's parameters come from the command bench ``model`` of ``signoff/lna.toml`` (``python3 -m lna.stages``), which writes its decks from the corner's header and the extracted netlist, runs them in its own folder and exits non-zero when a run fails or a figure cannot be formed. The extracted core is one flat cell that holds both HBTs, so a stage bench breaks the signal path where T2's primary meets Q1's collector (c1), and holds one stage alone:
+
+- The input stage is driven from 50 ohm through T1. Its collector sees a network equal to the second stage's input impedance Zin2 at 24.125 GHz: a 3 nH choke from X, which carries the stack current, beside a DC-blocked resistor and reactance. Q2 stays biased and idle, its interstage fed from a network equal to the first stage's output impedance Zout1 with no signal.
+- The second stage is driven through the interstage by an EMF behind a network equal to Zout1 of the mode. Q1 sits idle on the Zin2 network.
+
+Zout1 (in each mode) and Zin2 come first from small-signal runs of each stage alone, by a current injected at c1 or into the primary. Each stage deck then runs its operating point (the DC bench), a .noise at 24.125 GHz and a transient staircase of six input levels, each held for 8 periods and measured over its last 3, at 0.5 ps steps. The gain comes from the lowest level (-40 dBm available), b_sat from a least-squares fit of the levels compressed by 1.5 dB or less, so that the curve holds near the 1 dB point rather than deep in saturation. The power that the input stage delivers into the Zin2 network, divided by the mismatch factor 4 R_out1 R_in2 / |Zout1 + Zin2|^2, is its available output power. The same bench runs the whole amplifier's AC gain and noise figure at 24.125 GHz on the same netlist for the comparison (``model.amplifier_gain_db``, ``model.amplifier_nf_db``), and ``model.gain_err_db`` is the difference from the model's gain.
+
+Stage parameters at each corner, from the model bench of the same run:
+
+.. include:: model_parameters.rst
+
+The input stage limits the compression, not the output stage. Its collector works into the low impedance of the interstage (Zin2 is about 8.5 + j15 ohm), so its current, not its voltage swing, runs out first. At -17.5 dBm of input at tt, near its own 1 dB point, the fundamental current into the Zin2 network is 6.2 mA peak, above the 4.5 mA stack current, while Q1's collector swings 0.10 V (the input_hg staircase of the model bench). The second stage's own input 1 dB point in high gain lies near -1 dBm of available input power (about 2 dBm at its output), and the cascade of 1 dB points puts the amplifier 1.5 dB below the input stage's own point at tt.
+
+The model holds near the 1 dB point and below. It is memoryless and carries the fundamental alone between the stages, so AM-to-PM conversion, the bias shift of long drive and the harmonics that the interstage reflects are left out.
+
+Power sweep
+-----------
+
+``make sweep`` runs the whole amplifier on the extracted core at tt in both modes over a staircase of input levels (``benches/sweep.spice``: -40 dBm, then 2 dB steps from -30 dBm in high gain and from -20 dBm in low gain, each held for 10 periods) and the model bench of the same run, and writes the table below and the plot with ``python3 -m lna.power_sweep``.
+
+.. include:: sweep_table.rst
+
+In high gain the model's gain stays within 0.2 dB of the transistors' up to -12 dBm and falls 0.7 dB below them at -10 dBm. In low gain it stays within 0.35 dB over the whole sweep. The model's cascade of 1 dB points lies 0.8 dB below the transistors' 1 dB point in high gain and 0.2 dB below in low gain, so at tt the compression rows are judged on the safe side.
+
+.. image:: figures/sweep_tt.png
 
 Coils
 -----
@@ -204,6 +278,8 @@ Figures
 
 .. image:: figures/stability_tt.png
 
+.. image:: figures/noise_tt.png
+
 .. image:: figures/sequence_tt.png
 
-The plots are written by ``make figures`` (``python3 -m lna.figures``) from a typical-corner run of the extracted core.
+The plots are written by ``make figures`` (``python3 -m lna.figures``) from typical-corner runs of the extracted core: sp_hg, sp_lg and dc of ``signoff/lna.toml``, and noise_band (20 to 28 GHz) of ``benches/figures.toml``.

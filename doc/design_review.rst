@@ -34,12 +34,12 @@ Plan review
      - High-gain spread plus step spread exceeds the 4 dB window of the low-gain row.
      - high
      - High gain is held to 16 to 18 dB and the step to 11 +/- 0.5 dB at every corner.
-     - Rows gain_hg and gain_lg at every corner. The crossings outside CI are not run yet.
+     - Rows gain_hg and gain_lg at every corner, and ``make crossings`` at the crossings of the ranges.
    * - R5
      - At ff_cold the input compression point is -22.9 dBm before Q1's own compression.
      - medium
      - Constant stack current and high gain held to 18 dB or less.
-     - Rows ip1db_hg and ip1db_lg come with the model, which is not built yet (pending).
+     - Rows ip1db_hg and ip1db_lg (the stage model, which includes Q1's compression) at every corner, the power sweep at tt (``make sweep``) against the model, and the fault reference_chain_tap, which lowers the stack current and must miss ip1db_hg.
    * - R6
      - The helper HBT's current follows its current gain, so its collector drop cannot suit both ff_hot and ss_hot, and start-up is slow at ss_hot.
      - medium

@@ -98,3 +98,23 @@ Gain lost after extraction
 --------------------------
 
 With the coils tuned on the schematic, the extracted core gave 14.2 dB at tt and 11.8 dB at ss_hot, S11 of -5.3 dB at tt, and the S21 peak moved from 22.7 to 19.5 GHz (``signoff sim signoff/lna.toml sp_hg --corner tt,ss_hot,ff_cold`` on the extracted core). The extracted wiring adds 26 to 35 fF to each RF node (b1, e1, c1, e2, c2). Removing each node's extracted capacitance in turn showed b1 as the main loss: its TopMetal1 strap to the gain step ran under the c1 pin (5.1 fF from base to collector) and its 12 by 10 um via stack added about 8 fF to ground. With the c1 and b1 pins swapped and the base stack cut to 3 by 3 um (it carries 18 uA), b1 has 0.5 fF to c1 and the gain at the old coil values rose from 14.2 to 15.4 dB at tt. The coils were then tuned again on the extracted core, see the datasheet for the values and the figures.
+
+Stage fit pulled by deep compression
+------------------------------------
+
+The first stage fit took every level of its staircase, up to 3.6 dB of compression. The second stage compresses softly from low levels, which a tanh limiter cannot follow over that range, and its fitted 1 dB point came out 2.1 dB above the one read off its own points (model bench at tt, with the staircase levels of that time). Only levels compressed by 1.5 dB or less now enter the fit, and the staircases were moved so that four to six of their six levels fall there at every corner. In the sign-off run the fitted 1 dB points lie within 1.0 dB of the ones read off the stage points (0.97 dB for the input stage in low gain at ff_cold), wherever a staircase reaches 1 dB of compression.
+
+Transient step too coarse for the stage gains
+---------------------------------------------
+
+With 1 ps steps the input stage's transient gain at -40 dBm read 0.09 dB under the same run at 0.5 ps, and the 1 ps run was not faster, because the error control took smaller steps on its own through most periods. The stage benches and the power sweep keep 0.5 ps.
+
+Noise vectors lost after a save
+-------------------------------
+
+In the model bench's first decks the .noise came after a ``save`` of node voltages, which also restricts ngspice's noise vectors, so ``write`` found no ``inoise_spectrum`` and the parameter step stopped on the missing raw file. Each deck now runs its .noise before the first ``save``.
+
+Model bench stopped by the planted fault
+----------------------------------------
+
+Under the fault reference_chain_tap (stack current about 2.6 mA) the input stage at ff_cold was already compressed by 1.0 dB at the second level of its staircase, so fewer than three levels lay within the fit's limit and the model bench stopped at that corner instead of giving a figure. A figure that cannot be formed fails the row as an error, not as a miss, so the fault did not count as caught. The high-gain staircase now starts lower (-26 dBm after -40 dBm), and a stage that compresses early keeps its three lowest levels in the fit. The fault now gives -24.8 dBm at ff_cold (``signoff sim signoff/lna.toml model --corner ff_cold`` on the patched drawing).

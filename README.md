@@ -27,11 +27,11 @@ The coils are lumped models (Q of 12 at 24.125 GHz from an RL ladder, k = 0.7 wi
 | design/bias.spice | beta-helper mirror, VB2 string, X hold divider, enable sequencing |
 | design/coils.spice | lumped coils and transformers |
 | design/lna_core.spice | the drawn core, drawn by `layout/lna_core.py` |
-| design/lna.spice | top: core, coils, estimated wire loads and strap inductance |
+| design/lna.spice | top: core and the coil networks around it (input network, interstage, output network), with estimated wire loads and strap inductance |
 
 ## Results
 
-Every row of the amplifier is judged on the netlist extracted from the drawn core (capacitance only) inside the lumped coils. The figures were made by `signoff run signoff/lna.toml` (the first half of `make signoff`) on the design of this commit, at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`, and its last column says which netlist made each figure. The run's verdict is SIGNOFF OPEN, because the rows in `signoff/pending` are not met yet. No figure comes from the model yet.
+Every row of the amplifier is judged on the netlist extracted from the drawn core (capacitance only) inside the lumped coils. The figures were made by `signoff run signoff/lna.toml` (the first half of `make signoff`) on the design of this commit, at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`, and its last column says which netlist made each figure. The compression rows, the model's agreement and IIP3 come from the stage model (`lna/model.py`), whose parameters the command bench `model` (`python3 -m lna.stages`) takes from stage benches on the same extracted netlist at each corner. The run's verdict is SIGNOFF OPEN, because the row in `signoff/pending` is not met.
 
 | row | figure | limit | typical | worst (where) | from |
 |---|---|---|---|---|---|
@@ -41,18 +41,20 @@ Every row of the amplifier is judged on the netlist extracted from the drawn cor
 | mu_hg (binding) | sp_hg.mu_min | ≥ 1 | 1.0055 | 1.0046 (ff_cold) | extracted |
 | mu_lg (binding) | sp_lg.mu_min | ≥ 1 | 1.0055 | 1.0046 (ff_cold) | extracted |
 | gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 6.7326 | 7.4948 (ff_cold) | extracted |
-| ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | not measured | | |
-| ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | not measured | | |
+| ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | -19.061 | -20.789 (ff_cold) | model (extracted stages) |
+| ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | -9.2939 | -9.7055 (ss_cold) | model (extracted stages) |
 | pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.953 | 12.953 (tt) | extracted |
 | vce (binding) | dc.vce_max_v | ≤ 1.5 V | 1.3809 | 1.4572 (ff_hot) | extracted |
 | function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 16.815 | 16.815 (tt) | extracted |
 | function (binding) | tran.gain_hg_db | ≥ 14 dB | 16.815 | 14.589 (ss_hot) | extracted |
 | startup (binding) | dc.t_on_ns | ≤ 1000 ns | 121.71 | 139.34 (ss_hot) | extracted |
-| model_gain (binding) | model.gain_err_db | ≤ 1 dB | not measured | | |
+| model_gain (binding) | model.gain_err_db | ≤ 1 dB | 0.00015859 | 0.016245 (ss_hot) | model (extracted stages) |
 | vce_mismatch (binding) | dc.vce_max_v | ≤ 1.5 V |  | 1.3893 (tt sample 15) | extracted |
 | gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.686 (tt sample 23) | extracted |
-| iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | not measured | | |
+| iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | -10.097 | -11.823 (ff_cold) | model (extracted stages) |
 | nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 3.2109 | 3.2109 (tt) | extracted |
+
+The power sweep of the extracted amplifier at tt (`make sweep`, recorded in the datasheet with its plot) gives an input 1 dB point of -18.3 dBm in high gain and -9.1 dBm in low gain on the transistors, against -19.1 and -9.3 dBm from the model's cascade of the same run; the model's gain curve stays within 0.2 dB of the transistors' up to -12 dBm in high gain and within 0.35 dB over the whole low-gain sweep. The planted fault reference_chain_tap (the mirror's reference chain tapped to ground after four of its nine units, which cuts the stack current to about 2.6 mA) is caught by ip1db_hg at four of the five corners, down to -24.78 dBm at ff_cold, while the model still follows the transistors' gain.
 
 The drawn core itself is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 14.64 dB at ss_hot) give SIGNOFF PASS. The core measures 660 by 232 um, 153,120 um² (`lna_core.area_um2` of that run).
 
@@ -77,8 +79,9 @@ Other targets:
 |---|---|
 | `make layout` | draws `build/gds/lna_core.gds` from `layout/lna_core.py` |
 | `make signoff` | the whole sign-off of both configurations over corners and mismatch, as CI runs it |
-| `make datasheet` | the datasheet's result tables from the last `make signoff` |
+| `make datasheet` | the datasheet's result tables (corners, bench figures, stage parameters) from the last `make signoff` |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI, and their table |
+| `make sweep` | the power sweep of the extracted amplifier at tt in both modes against the stage model of the same run, outside CI: the datasheet's table and plot |
 | `make figures`, `make layout-figure` | the datasheet plots from a typical run, and the picture of the layout |
 | `make clean` | removes `build/` |
 
@@ -89,8 +92,8 @@ CI runs `.ci/run`, which calls `make test` and `make layout`, then `signoff run`
 | folder | holds |
 |---|---|
 | design/ | the circuits, one block a file |
-| benches/ | ngspice testbenches; `fixture.spice` holds the supplies, logic drive and mixer load shared by the RF benches |
-| lna/ | measurement code (raw reader, S-parameters and mu, noise figure, tone gain, dc figures) and the plot generator |
+| benches/ | ngspice testbenches; `supplies.spice` holds the supplies and logic drive, `fixture.spice` adds the amplifier and the mixer load for the RF benches; `sweep.toml`, `figures.toml` and `crossings.toml` add runs outside CI |
+| lna/ | measurement code (raw reader, S-parameters and mu, noise figure, tone gain, compression staircase, dc figures), the stage model (`model.py`) and its stage benches (`stages.py`), the power sweep comparison, the result tables and the plot generator |
 | tests/ | pytest tests with known answers; tests/cases/ holds their decks, tests/faults/ the planted faults |
 | layout/ | the klayout.db script that draws lna_core, and the picture writer |
 | signoff/ | lna.toml (the amplifier, kind models), lna_core.toml (the drawn core, kind analog), the copies of the locked limits and the pending list |
