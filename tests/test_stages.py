@@ -55,7 +55,8 @@ def test_staircase_sums_to_each_level():
     for count, level in enumerate(levels, start=1):
         # available power from 50 ohm: EMF^2 / (8 * 50)
         assert sum(increments[:count]) ** 2 / 400 == pytest.approx(1e-3 * 10 ** (level / 10), rel=1e-5)
-    assert delays == pytest.approx([0, 10 / 24.125e9, 20 / 24.125e9], rel=1e-9)
+    hold = stages.HOLD_PERIODS / 24.125e9
+    assert delays == pytest.approx([0, hold, 2 * hold], rel=1e-9)
     # one source carries the AC reference for .noise, and the chain ends on the named nodes
     assert sum(" ac 1 " in line for line in lines) == 1
     assert lines[0].split()[2] == "0" and lines[-1].split()[1] == "top"
