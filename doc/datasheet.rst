@@ -88,7 +88,7 @@ Modes and control
      - missing
      - off, as with EN low
 
-The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 139 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes. EN and LOWGAIN are driven at VDDL level.
+The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 139 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes (the model bench's stage decks give the same operating point in both modes at every corner). EN and LOWGAIN are driven at VDDL level.
 
 Measurement conventions
 -----------------------

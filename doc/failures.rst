@@ -107,7 +107,7 @@ The first stage fit took every level of its staircase, up to 3.6 dB of compressi
 Transient step too coarse for the stage gains
 ---------------------------------------------
 
-With 1 ps steps the input stage's transient gain at -40 dBm read 0.09 dB under the same run at 0.5 ps, and the 1 ps run was not faster, because the error control took smaller steps on its own through most periods. The stage benches and the power sweep keep 0.5 ps.
+With 1 ps steps the input stage's transient gain at -40 dBm read 0.09 dB under the same run at 0.5 ps. The 1 ps run saved little, because the error control took smaller steps on its own through most periods (6234 time points against 9505, 97 s of CPU). The stage benches and the power sweep keep 0.5 ps.
 
 Noise vectors lost after a save
 -------------------------------
