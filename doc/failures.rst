@@ -56,7 +56,7 @@ While off, the VB2 clamp hangs Q2's 2.7 pF base bypass to ground on X, so X ramp
 IREF lost while enabled (open)
 ------------------------------
 
-When IREF is removed for 300 ns while EN is high (bench dc_iref_loss), the reference keeps sinking about 100 uA from the IREF node, so the helpers cut off within about 1 ns while VB1 lags by about 26 ns behind its bleed and the 2.65 pF base bypass. The large helper's collector follows the rail, and with its base left open it settles near its open-base breakdown: 1.72 V at tt and 1.88 V at ff_hot against the 1.5 V limit. Three fixes were tried with the dc_iref_loss state at tt:
+When IREF is removed for 300 ns while EN is high (bench dc_iref_loss), the reference keeps sinking about 100 uA from the IREF node, so the helpers cut off within about 1 ns while VB1 lags by about 26 ns behind its bleed and the 2.65 pF base bypass. The large helper's collector follows the rail, and with its base left open it settles near its open-base breakdown: 1.72 V at tt and 1.88 V at ff_hot on the schematic (1.65 V and 1.83 V on the extracted core) against the 1.5 V limit. Three fixes were tried with the dc_iref_loss state at tt:
 
 1. A 1 Mohm pull-down on the IREF node removed the self-biased state, but the node then collapsed with the rail still up, and both helpers reached 2.44 V.
 2. A higher turn-off threshold for the rail (a diode-connected npn13G2 below the rail's gate switch, or its gate moved to rb or VB1) stopped the bias from starting: with the rail off, IREF flows only into the helpers' bases and the IREF node sticks at 1.43 V.
