@@ -60,9 +60,13 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT
 export KLAYOUT_PATH
 
-# the core's GDS, drawn by script; never committed
+# the core's GDS, drawn by script; never committed. The kit's pcell library
+# writes and deletes a fixed file in the temp folder while it loads, so two
+# builds at once (sign-off builds its faults side by side) break each other;
+# each build gets a temp folder of its own.
 layout:
-	klayout -zz -r layout/lna_core.py
+	tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
+	TMPDIR="$$tmp" klayout -zz -r layout/lna_core.py
 
 # picture of the drawn core for the datasheet
 layout-figure: layout

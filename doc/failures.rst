@@ -118,3 +118,8 @@ Model bench stopped by the planted fault
 ----------------------------------------
 
 Under the fault reference_chain_tap (stack current about 2.6 mA) the input stage at ff_cold was already compressed by 1.0 dB at the second level of its staircase, so fewer than three levels lay within the fit's limit and the model bench stopped at that corner instead of giving a figure. A figure that cannot be formed fails the row as an error, not as a miss, so the fault did not count as caught. The high-gain staircase now starts lower (-26 dBm after -40 dBm), and a stage that compresses early keeps its three lowest levels in the fit. The fault now gives -24.8 dBm at ff_cold (``signoff sim signoff/lna.toml model --corner ff_cold`` on the patched drawing).
+
+Layout builds that break each other
+-----------------------------------
+
+A clean-clone CI run failed in the faults step: the build of reference_chain_tap (``make layout`` in the fault's copy) stopped with ``FileNotFoundError: '/tmp/via_stack_code_pre.py'``. While it loads, the kit's pcell library writes each preprocessed module to a fixed name in the temp folder, loads it and deletes it, and sign-off builds the two faults' layouts side by side, so one build deleted the other's file. Eight copies of the project running ``make layout`` at once, five rounds, gave 6 failures in 40 builds. ``make layout`` now gives klayout a temp folder of its own; the same test gave no failure in 48 builds, and the drawn core is unchanged (klayout's LayoutDiff finds no difference).
