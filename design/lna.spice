@@ -4,15 +4,23 @@
 .include lna_core.spice
 
 * coil values come from a tuning on the extracted core at tt, ss_hot and ff_cold in both modes:
-* gain, S11 and noise figure in the band, and mu from 1 to 60 GHz
+* gain, S11 and noise figure in the band, and mu from 1 to 60 GHz. The figures beside each coil
+* are each winding's sensitivity at tt: sp_hg and noise_hg on the extracted core with that one
+* winding scaled by 0.9 and 1.1 (signoff sim signoff/lna.toml sp_hg --corner tt, then the
+* same for noise_hg). Nominal is 16.86 dB, NF 3.21 dB and S11 -44 dB at 24.125 GHz, with the
+* S11 minimum at 24.1 GHz.
 
 * input network: base transformer T1 and the emitter coil of Q1
 .subckt input_network rfin b1 b1c e1 e1l gnd
 
-* T1, primary to ground
+* T1, primary to ground. The secondary resonates Q1's input at the band: at 0.9 and 1.1 times
+* it the S11 minimum moves to 25.7 and 22.9 GHz and S11 at 24.125 GHz rises to -13 and -14 dB
+* (NF 3.46 and 3.06 dB). The primary sets the step-down of the source and is not critical:
+* at 0.9 and 1.1 times it S11 stays below -25 dB and NF moves by +0.09 and -0.06 dB.
 xt1 rfin gnd b1 b1c xfmr lp=160p lsec=261p
 
-* emitter coil, sets the real part of the input with Q1's fT
+* emitter coil, sets the real part of the input with Q1's fT; at 0.9 and 1.1 times it the
+* gain moves by +0.23 and -0.22 dB, S11 stays below -31 dB and NF within 0.002 dB
 xle e1s e1ls coil l=20p
 
 * straps inside the core from its pins to Q1's emitter and to CE1 and RE1; a capacitance-only
@@ -31,6 +39,12 @@ xwe1l e1l gnd cparasitic c=15f
 * interstage: the DTC T2, primary from X to the first collector, secondaries to Q2's emitter
 * and base in anti-phase
 .subckt interstage x c1 e2 b2 b2c gnd
+* The primary is Q1's load and sets the high gain: at 0.9 and 1.1 times it the gain moves by
+* -0.54 and +0.47 dB. Its value leaves room at both ends of the corners (signoff run
+* signoff/lna.toml): 14.6 dB at ss_hot against the 14 dB floor, and at ff_cold 18.7 dB in
+* high gain, 7.5 dB in low gain against 8 dB and IP1dB -20.8 dBm against -22 dBm. The emitter secondary splits the drive of Q2 with
+* its base winding: at 0.9 and 1.1 times it the gain moves by +0.36 and -0.33 dB, and the base
+* winding moves it by -0.05 and +0.05 dB.
 xt2 xs c1 xs e2 b2 b2c xfmr3 lp=206p lsec=177p lter=160p
 
 * strap from the X pin to the two CX plates, taken as for the emitter straps
@@ -44,7 +58,9 @@ xwb2 b2 gnd cparasitic c=15f
 xwb2c b2c gnd cparasitic c=15f
 .ends interstage
 
-* output network: collector coil, resonates the collector with the mixer input
+* output network: collector coil, resonates the collector with the mixer input; at 0.9 and
+* 1.1 times it the gain moves by -0.23 and +0.09 dB and the S21 peak (22.5 GHz, 17.4 dB, set
+* with the input match and the interstage) moves to 22.7 and 22.3 GHz
 .subckt output_network c2 rfout vcc gnd
 xlc c2 vcc coil l=274p
 xwc2 c2 gnd cparasitic c=15f

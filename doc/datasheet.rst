@@ -181,7 +181,7 @@ In high gain the model's gain stays within 0.2 dB of the transistors' up to -12 
 Coils
 -----
 
-The coils were tuned on the extracted core at tt, ss_hot and ff_cold in both modes. The straps inside the core from the e1, e1l and X pins carry an estimated 15 pH each, and every net between the core and a coil an estimated 15 fF.
+The coils were tuned on the extracted core at tt, ss_hot and ff_cold in both modes. ``design/lna.spice`` gives beside each winding what it sets and its sensitivity at tt: the gain, S11 and noise figure at 24.125 GHz with that winding alone at 0.9 and 1.1 times its value (single ``signoff sim signoff/lna.toml`` runs of sp_hg and noise_hg on the extracted core). T1's secondary is the sharpest: 10 % either way moves the S11 minimum by 1.2 to 1.5 GHz out of the band. The straps inside the core from the e1, e1l and X pins carry an estimated 15 pH each, and every net between the core and a coil an estimated 15 fF.
 
 .. list-table::
    :header-rows: 1
