@@ -100,9 +100,11 @@ signoff: deps layout
 clean:
 	rm -rf build
 
-# floorplan of the core with its coils beside their pins; fails on interleaved pins or
-# overlapping coils, after writing the picture that shows them
+# floorplan of the core with its coils beside their pins, and the leads between them
+# (design/leads.spice and doc/lead_table.rst, committed); fails on interleaved pins,
+# overlapping coils or a lead that cannot be placed, after writing the picture that shows them
 .PHONY: floorplan
 floorplan: layout
 	$(PYTHON) -m pip install --no-cache-dir -q matplotlib
-	$(PYTHON) layout/floorplan.py build/gds/lna_core.gds design/lna.spice doc/figures/floorplan.png
+	$(PYTHON) layout/floorplan.py build/gds/lna_core.gds design/lna.spice doc/figures/floorplan.png \
+		design/leads.spice doc/lead_table.rst

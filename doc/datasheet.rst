@@ -427,6 +427,12 @@ Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below
 
 .. image:: figures/floorplan.png
 
+Each lead from a core pin to its coil is a straight TopMetal2 bar 6 um wide. A coil's terminals lie on the side of its outline that faces the core, spread evenly between points 6 um in from its corners, in the order of their pins along the edge. X feeds the primary and the emitter winding of T2, so it has two leads, joined only at the pin. ``make floorplan`` takes each lead's resistance from the sheet resistance of TopMetal2 at typical and its inductance from Grover's bar formula, as for the RF straps below, and writes them to ``design/leads.spice`` and to the table below. Each lead there is a subcircuit with ports ``pin`` and ``coil``, and its inductance is scaled by the parameter ``lead_l`` of the including deck. ``.ci/run`` fails when either committed file differs from what ``make floorplan`` writes.
+
+.. include:: lead_table.rst
+
+With the present pin order, the leads of b2, b2c and e2 touch each other near T2, as do those of c1 and x, and ``make floorplan`` notes each such pair. The values hold for straight bars and must be taken again once the leads are routed.
+
 Q1's two halves sit side by side in one orientation, as do Q2's. The reference HBT sits above Q1, and its chain of nine rppd units lies in one row in RE1's orientation. The VB2 diodes sit above Q2. The nets that the dc benches probe inside the core (cr, er, ca, rb, cb, vd, vm, vb1 and vb2) are ports of the core, labelled on metal.
 
 RF straps

@@ -28,6 +28,7 @@ The coils are lumped models (Q of 12 at 24.125 GHz from an RL ladder, k = 0.7 wi
 | design/coils.spice | lumped coils and transformers |
 | design/lna_core.spice | the drawn core, drawn by `layout/lna_core.py` |
 | design/straps.spice | the RF straps between the core's pins and its devices, each a resistor and an inductor from the drawn dimensions; written by `make layout` |
+| design/leads.spice | the leads from the core's pins to the coils' terminals, each a resistor and an inductor from a straight TopMetal2 bar; written by `make floorplan` |
 | design/lna.spice | top: the core with its straps (`core_pins`) and the coil networks around it (input network, interstage, output network), with estimated wire loads |
 
 ## Results
@@ -89,10 +90,10 @@ Other targets:
 | `make sweep` | the power sweep of the extracted amplifier at tt in both modes against the stage model of the same run, outside CI: the datasheet's table and plot |
 | `make two-tone` | two tones into the extracted amplifier at tt in high gain beside the model of the same run, outside CI: the datasheet's figure of the whole amplifier's IIP3 |
 | `make figures`, `make layout-figure` | the datasheet plots from a typical run, and the picture of the layout |
-| `make floorplan` | the picture of the core with each coil's outline beside its pins; it fails when another pin lies between one coil's pins or two coil outlines overlap |
+| `make floorplan` | the picture of the core with each coil's outline beside its pins and the leads between them, and the leads' values in `design/leads.spice` and `doc/lead_table.rst`; it fails when another pin lies between one coil's pins, two coil outlines overlap or a lead cannot be placed |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which calls `make test` and `make layout`, fails when the committed strap files differ from what `make layout` writes, then runs `signoff run` on each configuration in `signoff/`, and prints each configuration's wall time, `signoff/pending` and the whole wall time.
+CI runs `.ci/run`, which calls `make test`, `make layout` and `make floorplan`, fails when the committed strap or lead files differ from what those targets write, then runs `signoff run` on each configuration in `signoff/`, and prints each configuration's wall time, `signoff/pending` and the whole wall time.
 
 ## Layout of the project
 
@@ -102,6 +103,6 @@ CI runs `.ci/run`, which calls `make test` and `make layout`, fails when the com
 | benches/ | ngspice testbenches; `supplies.spice` holds the supplies and logic drive, `fixture.spice` adds the amplifier and the mixer load for the RF benches; `sweep.toml`, `figures.toml` and `crossings.toml` add runs outside CI |
 | lna/ | measurement code (raw reader, S-parameters and mu, noise figure, tone gain, compression staircase, dc figures), the stage model (`model.py`) and its stage benches (`stages.py`), the power sweep comparison, the result tables, the plot generator and the RF strap estimates (`straps.py`) |
 | tests/ | pytest tests with known answers; tests/cases/ holds their decks, tests/faults/ the planted faults |
-| layout/ | the klayout.db script that draws lna_core, the picture writer and the floorplan check |
+| layout/ | the klayout.db script that draws lna_core, the picture writer, and the floorplan check that also writes the coils' leads |
 | signoff/ | lna.toml (the amplifier, kind models), lna_core.toml (the drawn core, kind analog), lna_rc.toml (the RF rows on an RC extraction of the core, kind models), the copies of the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and figures |
