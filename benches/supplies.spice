@@ -3,7 +3,11 @@
 
 .param iref = 100u
 
-vvcc vcc 0 {vdd}
+* VCC through its lead; benches that judge stability set supply_l, and a lead of zero stands
+* as 1e-16 H because ngspice needs a value for an inductor
+.param supply_l = 0
+vvcc supply 0 {vdd}
+lsupply supply vcc {max(supply_l, 1e-16)}
 vvddl vddl 0 {vddl}
 iiref 0 iref {iref}
 

@@ -120,6 +120,14 @@ def coil_values(netlist):
 def coil_ends(netlist):
     """Winding ends of each coil that go to one of its core pins, as (pin, winding index, role)."""
     lines = instance_lines(netlist)
+
+    # a winding end reaches its pin directly or through a lead instance (x... PIN END lead_...)
+    through_lead = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("x") and words[3].startswith("lead_"):
+            through_lead[words[2]] = words[1]
+
     ends = {}
     for coil, instance, windings, pins in COILS:
         words = instance_of(lines, coil, instance).split()
@@ -130,8 +138,9 @@ def coil_ends(netlist):
         mine = []
         for index, (_, role) in enumerate(windings):
             for node in nodes[2 * index:2 * index + 2]:
-                if node in pins:
-                    mine.append((node, index, role))
+                pin = node if node in pins else through_lead.get(node)
+                if pin in pins:
+                    mine.append((pin, index, role))
         unused = [pin for pin in pins if not any(pin == node for node, _, _ in mine)]
         if unused:
             raise FloorplanError(f"coil {coil}: pin {', '.join(unused)} is on none of the windings of {instance}")

@@ -170,6 +170,44 @@ def measure_dc(options):
     return figures
 
 
+def measure_integration(options):
+    """Least mu and gain over the integration cases, and the least resistance at the VCC pin.
+
+    The bench writes PREFIX_MODE_CASE.raw (S-parameters) and PREFIX_MODE_vcc.raw (the voltage
+    at the VCC pin for 1 A into it) for every mode and case; a missing file is an error.
+    """
+    needed = ["s_1_1", "s_1_2", "s_2_1", "s_2_2"]
+    figures = []
+    mu_of_mode, gains, resistances = {}, {}, {}
+    for mode in options.modes:
+        mu_of_case = {}
+        for case in options.cases:
+            plot = rawfile.select_plot(_load_plots(f"{options.prefix}_{mode}_{case}.raw"), needed)
+            sparameters = rf.SParameters.from_plot(plot)
+            mu_of_case[case], _ = rf.least_mu(sparameters, *options.mu_band)
+            figures.append((f"mu_{mode}_{case}", mu_of_case[case]))
+            if mode == options.gain_mode:
+                gains[case] = rf.gain_db(sparameters, options.freq)
+                figures.append((f"gain_{mode}_{case}_db", gains[case]))
+        mu_of_mode[mode] = rf.least_of_cases(mu_of_case)
+
+        plot = rawfile.select_plot(_load_plots(f"{options.prefix}_{mode}_vcc.raw"), [options.node])
+        resistances[mode] = rf.least_resistance(
+            plot.scale, plot.vector(options.node) / options.current, *options.z_band)
+
+    for mode, (case, value) in mu_of_mode.items():
+        figures.append((f"mu_{mode}_min", value))
+        print(f"{PROGRAM}: mu_{mode}_min is at case {case}", file=sys.stderr)
+    if gains:
+        case, value = rf.least_of_cases(gains)
+        figures.append(("gain_db", value))
+        print(f"{PROGRAM}: gain_db is at case {case}", file=sys.stderr)
+    mode, (value, frequency) = min(resistances.items(), key=lambda item: item[1][0])
+    figures.append(("vcc_rmin_ohm", value))
+    print(f"{PROGRAM}: vcc_rmin_ohm is in mode {mode} at {frequency / 1e9:.4g} GHz", file=sys.stderr)
+    return figures
+
+
 # command line
 
 DESCRIPTION = """\
@@ -198,6 +236,9 @@ kinds:
          [--vce COLLECTOR,EMITTER]... [--node NAME=VECTOR]...
          [--current NAME=VECTOR]... [--plot N]
          prints pdc_mw, t_on_ns, vce_max_v and the named means
+  integration  PREFIX --modes MODE... --cases CASE... [--gain-mode MODE] [--freq F]
+         [--mu-band F1 F2] [--node VECTOR] [--current A] [--z-band F1 F2]
+         prints mu_MODE_CASE, gain_MODE_CASE_db, mu_MODE_min, gain_db and vcc_rmin_ohm
 
 Run '%(prog)s KIND --help' for the options of one kind.
 """
@@ -292,6 +333,28 @@ def build_parser():
                      help="prints NAME = window mean of VECTOR; -VECTOR negates (repeatable)")
     dcp.add_argument("--current", type=_named, action="append", metavar="NAME=VECTOR",
                      help="prints NAME = window mean of VECTOR in mA; -VECTOR negates (repeatable)")
+
+    ig = kinds.add_parser("integration", help="least mu and gain over integration cases, and the "
+                          "least resistance at the VCC pin",
+                          description="least mu and gain over integration cases, and the least "
+                          "resistance at the VCC pin")
+    ig.add_argument("prefix", metavar="PREFIX",
+                    help="raw files PREFIX_MODE_CASE.raw and PREFIX_MODE_vcc.raw")
+    ig.add_argument("--modes", nargs="+", required=True, metavar="MODE", help="e.g. hg lg")
+    ig.add_argument("--cases", nargs="+", required=True, metavar="CASE", help="e.g. nominal ground5")
+    ig.add_argument("--gain-mode", default="hg", metavar="MODE",
+                    help="mode whose S21 is judged (default hg)")
+    ig.add_argument("--freq", type=float, default=24.125e9, metavar="F",
+                    help="frequency of the gain in Hz (default 24.125e9)")
+    ig.add_argument("--mu-band", type=float, nargs=2, default=[1e9, 60e9], metavar=("F1", "F2"),
+                    help="band of mu in Hz (default 1e9 60e9)")
+    ig.add_argument("--node", default="v(vcc)", metavar="VECTOR",
+                    help="voltage at the VCC pin (default v(vcc))")
+    ig.add_argument("--current", type=float, default=1.0, metavar="A",
+                    help="AC test current into the VCC pin (default 1)")
+    ig.add_argument("--z-band", type=float, nargs=2, default=[0.1e9, 1e9], metavar=("F1", "F2"),
+                    help="band of vcc_rmin_ohm in Hz (default 0.1e9 1e9)")
+    ig.set_defaults(handler=measure_integration)
     return parser
 
 

@@ -82,6 +82,21 @@ def least_k(sparameters, start, stop):
     return float(values[index]), float(frequency[index])
 
 
+def least_of_cases(values):
+    """Name and value of the least figure over named cases."""
+    if not values:
+        raise MeasureError("no case to pick the least figure from")
+    name = min(values, key=lambda case: values[case])
+    return name, float(values[name])
+
+
+def least_resistance(frequency, impedance, start, stop):
+    """Least real part of an impedance sweep over a band, and its frequency."""
+    band_frequency, band_impedance = band(check_sweep(frequency), np.asarray(impedance), start, stop)
+    index = int(np.argmin(band_impedance.real))
+    return float(band_impedance.real[index]), float(band_frequency[index])
+
+
 def to_network(frequency, s):
     import skrf
 

@@ -151,6 +151,25 @@ def test_x_gives_two_leads():
     assert leads[1].start == leads[2].start == (150, 1.0)
 
 
+def test_windings_through_leads():
+    # the top netlist places a lead between each pin and its winding
+    netlist = """* top
+xt2 xp c1t xe e2t b2t b2ct xfmr3 lp=134p lsec=122p lter=185p
+xlxp x xp lead_x_primary
+xlxe x xe lead_x_emitter
+xlc1 c1 c1t lead_c1
+xle2 e2 e2t lead_e2
+xlb2 b2 b2t lead_b2
+xlb2c b2c b2ct lead_b2c
+xt1 rfin gnd b1 b1c xfmr lp=160p lsec=223p
+xle e1 e1l coil l=57p
+xlc c2 vcc coil l=258p
+"""
+    assert floorplan.coil_ends(netlist)["T2"] == floorplan.coil_ends(LEAD_NETLIST)["T2"]
+    with pytest.raises(floorplan.FloorplanError, match="b2c"):
+        floorplan.coil_ends(netlist.replace("xlb2c b2c b2ct lead_b2c\n", ""))
+
+
 def test_missing_pin_fails():
     ends = floorplan.coil_ends(LEAD_NETLIST)
     labels = [(pin, x, 1.0) for pin, x in (("b1c", 20), ("b1", 80), ("e1", 120), ("e1l", 160), ("c1", 200),

@@ -28,7 +28,7 @@ def measure_fails(*arguments, match, **keywords):
 def test_help_lists_every_kind():
     result = run_measure("--help")
     assert result.returncode == 0
-    for kind in ("sp", "noise", "tone", "sweep", "two_tone", "dc"):
+    for kind in ("sp", "noise", "tone", "sweep", "two_tone", "dc", "integration"):
         assert f"  {kind} " in result.stdout
 
 
