@@ -1,20 +1,20 @@
 * gain step: switched rppd shunt at the first base
 
-.subckt gain_step b1 lowgain gnd
+.subckt gain_step b1 lowgain vss
 
 * coupling, 0.6 pF is 11 ohm at 24 GHz
-xcgs b1 ns gnd cap_rfcmim w=20u l=20u wfeed=10u
+xcgs b1 ns vss cap_rfcmim w=20u l=20u wfeed=10u
 
 * shunt, about 7 ohm; with the switch about 27 ohm at the base gives a 10 to 11 dB step
-xrgs ns nsw gnd rppd w=36u l=1u b=0
+xrgs ns nsw vss rppd w=36u l=1u b=0
 
 * switch, 20 ohm on and 25 fF off; wider costs noise figure in high gain
-xmsw nsw ng gnd gnd sg13_lv_nmos w=32u l=0.13u ng=16
+xmsw nsw ng vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 
 * 10 kohm holds the switch node at ground while the switch is off, far above the shunt
-xrpd nsw gnd gnd rppd w=0.5u l=20u b=0
+xrpd nsw vss vss rppd w=0.5u l=20u b=0
 
 * 5 kohm gate resistor, far above the gate's reactance, keeps the gate floating at RF
-xrg lowgain ng gnd rppd w=0.5u l=10u b=0
+xrg lowgain ng vss rppd w=0.5u l=10u b=0
 
 .ends gain_step

@@ -2,10 +2,14 @@
 
 .include coils.spice
 .include straps.spice
+.include leads.spice
 .include lna_core.spice
 
-* scale of every strap inductance; the tolerance bench raises it
+* scales of every strap's and every lead's inductance, and the integrator's ground
+* connection between the core's vss pins and the IP's ground; the integration bench moves them
 .param strap_l = 1
+.param lead_l = 1
+.param ground_l = 0
 
 * coil values come from a tuning on the extracted core with its drawn straps at tt, ss_hot and
 * ff_cold in both modes: gain, S11 and noise figure in the band, mu from 1 to 60 GHz, and mu
@@ -22,12 +26,16 @@
 * it the S11 minimum moves to 25.4 and 22.9 GHz and S11 at 24.125 GHz rises to -14 dB
 * (NF 3.46 and 3.12 dB). The primary sets the step-down of the source and is not critical:
 * at 0.9 and 1.1 times it S11 stays below -23 dB and NF moves by +0.08 and -0.06 dB.
-xt1 rfin gnd b1 b1c xfmr lp=160.2p lsec=223p
+xt1 rfin gnd b1t b1ct xfmr lp=160.2p lsec=223p
+xlb1 b1 b1t lead_b1
+xlb1c b1c b1ct lead_b1c
 
 * emitter coil, sets the real part of the input with Q1's fT together with the e1 and e1l
 * straps (9 pH); at 0.9 and 1.1 times it the gain moves by +0.58 and -0.55 dB, S11 stays
 * below -21 dB and NF within 0.005 dB
-xle e1 e1l coil l=56.6p
+xle e1t e1lt coil l=56.6p
+xle1 e1 e1t lead_e1
+xle1l e1l e1lt lead_e1l
 
 * wire loads between core and coils
 xwb1 b1 gnd cparasitic c=15f
@@ -46,7 +54,16 @@ xwe1l e1l gnd cparasitic c=15f
 * 8 dB. The emitter secondary splits the drive of Q2 with its base winding: at 0.9 and 1.1
 * times it the gain moves by +0.37 and -0.34 dB, and the base winding moves it by -0.06 and
 * +0.06 dB.
-xt2 x c1 x e2 b2 b2c xfmr3 lp=133.6p lsec=121.5p lter=184.6p
+xt2 xp c1t xe e2t b2t b2ct xfmr3 lp=133.6p lsec=121.5p lter=184.6p
+
+* X feeds the primary and the emitter winding by one lead each, joined only at the pin, so
+* that only the X strap is common to both stages
+xlxp x xp lead_x_primary
+xlxe x xe lead_x_emitter
+xlc1 c1 c1t lead_c1
+xle2 e2 e2t lead_e2
+xlb2 b2 b2t lead_b2
+xlb2c b2c b2ct lead_b2c
 
 * wire loads between core and coils
 xwc1 c1 gnd cparasitic c=15f
@@ -61,16 +78,22 @@ xwb2c b2c gnd cparasitic c=15f
 * S21 peak (22.7 GHz, 17.3 dB, set with the input match and the interstage) moves to 22.9 and
 * 22.6 GHz
 .subckt output_network c2 rfout vcc gnd
-xlc c2 vcc coil l=258.5p
+xlc c2t vcct coil l=258.5p
+xlc2 c2 c2t lead_c2
+xlvcc vcc vcct lead_vcc
 xwc2 c2 gnd cparasitic c=15f
 xwrfout rfout gnd cparasitic c=5f
 .ends output_network
 
+* the core with its straps: vcc is the IP's supply pin, which enters the core at vccin, and
+* vccl the pin end of the bus strap, where Lc returns. Each bypass return meets the core's
+* ground vss through its own strap, and vss meets the IP's ground through the drawn ground
+* strap and the integrator's connection (ground_l).
 .subckt core_pins b1 b1c e1 e1l c1 x e2 b2 b2c c2 rfout vcc gnd vddl iref en lowgain
 + vb1 vb2 cr er ca rb cb vd vm vccl
 
-xcore b1d b1cd e1d e1ld c1d xd e2d b2d b2cd c2d rfoutd vcc gnd vddl iref en lowgain
-+ vb1 vb2 cr er ca rb cb vd vm lna_core
+xcore b1d b1cd e1d e1ld c1d xd e2d b2d b2cd c2d rfoutd vccb vss vddl iref en lowgain
++ vb1 vb2 cr er ca rb cb vd vm vcc ret_b1 ret_e1 ret_x ret_vcc lna_core
 
 xsb1 b1d b1 strap_b1
 xsb1c b1cd b1c strap_b1c
@@ -83,7 +106,14 @@ xsb2 b2d b2 strap_b2
 xsb2c b2cd b2c strap_b2c
 xsc2 c2d c2 strap_c2
 xsrfout rfoutd rfout strap_rfout
-xsvcc vcc vccl strap_vcc
+xsvcc vccb vccl strap_vcc
+
+xsretb1 ret_b1 vss strap_ret_b1
+xsrete1 ret_e1 vss strap_ret_e1
+xsretx ret_x vss strap_ret_x
+xsretvcc ret_vcc vss strap_ret_vcc
+xsvss vss vssp strap_vss
+lground vssp gnd {max(ground_l, 1e-16)}
 
 .ends core_pins
 
