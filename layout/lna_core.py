@@ -287,15 +287,29 @@ def add_cuts(record, cuts):
         record.vias(via, count)
 
 
+RIGHT = 560
+
+
 def draw_ground():
     # bottom strip under the pins: Metal1 to Metal3 with a substrate tie row, joined by every
     # cap's guard ring and by the vertical strips at each bypass return
-    box("metal1", 0, 0, 553, 3.0)
+    box("metal1", 0, 0, RIGHT, 3.0)
     for metal in ("metal2", "metal3"):
-        box(metal, 0, 0, 553, 2.8)
-    vias("via1", 0, 0, 553, 2.8)
-    vias("via2", 0, 0, 553, 2.8)
-    ptap(1, 0.9, 551)
+        box(metal, 0, 0, RIGHT, 2.8)
+    vias("via1", 0, 0, RIGHT, 2.8)
+    vias("via2", 0, 0, RIGHT, 2.8)
+    ptap(1, 0.9, RIGHT - 2)
+
+    # vss pins at both ends, stacked up to TopMetal2
+    ends = ((0.5, 6.0), (RIGHT - 5.4, RIGHT))
+    cuts = []
+    for x1, x2 in ends:
+        cuts = stack("metal3", "topmetal2", x1, 0, x2, 2.8)
+        label("topmetal2", "vss", (x1 + x2) / 2, 1)
+    vss = strap("vss", "the bottom strip and the plane to the vss pins at both ends", 12)
+    vss.bar("metal1", RIGHT / 2, 2 * 2.8, layers=3)
+    for via, count in cuts:
+        vss.vias(via, 2 * count)
 
 
 def draw_plane():
@@ -310,15 +324,11 @@ def draw_plane():
     sheet("metal2", 449.8, 51.5, 540.2, 136.7)
 
 
-def ground_strip(x1, x2, y1, y2, top=None):
-    """Vertical ground strip from a Metal5 return down to the bottom strip, and on Metal3 up to
-    the bias block's ground rail when top is given."""
-    stack("metal2", "metal5", x1, y1, x2, y2)
+def riser(x1, x2, y1, y2):
+    """Metal2 and Metal3 joined by Via2 from the ground plane up to the bias block's rail."""
     for metal in ("metal2", "metal3"):
-        box(metal, x1, 0, x2, y2)
-    vias("via2", x1, 3.0, x2, y1)
-    if top:
-        box("metal3", x1, y2, x2, top)
+        box(metal, x1, y1, x2, y2)
+    vias("via2", x1, y1, x2, y2)
 
 
 def draw_input():
@@ -329,10 +339,12 @@ def draw_input():
     for cap in (lower, upper):
         plate_cuts += vias("topvia2", *cap.via_area)
         box("metal5", cap.minus[0], cap.minus[1], 47.5, cap.minus[3])
-        stack("metal2", "metal5", 43.6, cap.minus[1], 47.5, cap.minus[3])
-    for metal in ("metal2", "metal3"):
-        box(metal, 43.6, 0, 47.5, upper.minus[3])
-    vias("via2", 43.6, 3.5, 47.5, lower.minus[1])
+
+    # CB1's return on Metal5 to its own pin, clear of the plane and the bottom strip
+    box("metal5", 43.6, 0, 47.5, upper.minus[3])
+    label("metal5", "ret_b1", 45.5, 1)
+    ret_b1 = strap("ret_b1", "CB1's bottom plates to the ret_b1 pin", 3)
+    ret_b1.bar("metal5", (centre(lower.minus)[1] + centre(upper.minus)[1]) / 2, 3.9)
     label("topmetal2", "b1c", 22.6, 1)
     b1c = strap("b1c", "CB1's plates to the b1c pin", 3)
     b1c.bar("topmetal2", lower.plate[1] + 15 - 1, 30)
@@ -383,10 +395,25 @@ def draw_input():
     box("topmetal1", 207.2, 0, 219.2, left.plus[3])
     e1l_cuts = topvias(208, 0, 218.4, 4)
     label("topmetal2", "e1l", 213.2, 1)
+    # CE1's returns: a Metal3 and Metal4 bus under both plates, down to the ret_e1 pin on Metal5
     box("metal5", 162.2, left.minus[1], left.minus[2], left.minus[3])
-    ground_strip(162.2, 165.8, left.minus[1], left.minus[3], top=68)
     box("metal5", right.minus[0], right.minus[1], 264.3, right.minus[3])
-    ground_strip(260.8, 264.3, right.minus[1], right.minus[3])
+    bus = (162.2, left.minus[1], 264.3, left.minus[3])
+    for metal in ("metal3", "metal4"):
+        box(metal, *bus)
+    vias("via3", *bus)
+    for x1, x2 in ((162.2, 165.8), (260.8, 264.3)):
+        vias("via4", x1, bus[1], x2, bus[3])
+    box("metal5", 260.8, 0, 264.3, right.minus[3])
+    label("metal5", "ret_e1", 262.5, 1)
+    ret_e1 = strap("ret_e1", "CE1's bottom plates to the ret_e1 pin", 12)
+    ret_e1.bar("metal3", (bus[2] - bus[0]) / 2, bus[3] - bus[1], layers=2)
+    ret_e1.bar("metal5", centre(right.minus)[1], 3.5)
+
+    # ground rail of the bias block down to the plane, beside CE1
+    for x in (186, 240):
+        riser(x, x + 6, 38, 59.5)
+        box("metal3", x, 59.5, x + 6, 68)
 
     # RE1 under the e1l strap, in the reference chain's orientation. The 4.5 mA path adds
     # about 0.3 ohm: the e1 and e1l straps (0.14 ohm each) and RE1's two heads, which land
@@ -472,10 +499,14 @@ def draw_interstage():
     box("metal4", 267, 56, 425, 58.5)
     box("metal4", 422, 56, 425, 120)
 
-    # CB2 beside CXg, both returned to one short ground strip between them
+    # CB2 beside CXg, both returned to one short strip between them and down to ret_x
     cb2 = rfcap(394.2, 3, 36, 30, mirror=True)
     box("metal5", cxg.minus[0], cxg.minus[1], cb2.minus[2], cxg.minus[3])
-    ground_strip(387.6, 393.8, cxg.minus[1], cxg.minus[3], top=68)
+    box("metal5", 387.6, 0, 393.8, cxg.minus[3])
+    label("metal5", "ret_x", 390.7, 1)
+    ret_x = strap("ret_x", "CXg's and CB2's bottom plates to the ret_x pin", 12)
+    ret_x.bar("metal5", (cb2.minus[2] - cxg.minus[0]) / 2, cxg.minus[3] - cxg.minus[1])
+    ret_x.bar("metal5", centre(cxg.minus)[1], 6.2)
     bars = sheet("topmetal2", cb2.plate[0], cb2.plate[1], 451, cb2.plate[3])
     box("topmetal2", 443, 0, 451, 47.8)
     plate_cuts = vias_under("topvia2", cb2.via_area, bars)
@@ -554,11 +585,35 @@ def draw_stage2():
     vcc.vias("topvia2", sheet_cuts)
     vcc.bar("topmetal2", 26, 40)
 
-    # bypass returns to one strip between the columns, down to the bottom strip
-    box("metal5", 491, 52, 499, 142.6)
-    stack("metal2", "metal5", 491.5, 3.0, 498.5, 142.6)
-    for metal in ("metal2", "metal3"):
-        box(metal, 491.5, 0, 498.5, 3.0)
+    # bypass returns to one Metal5 strip between the columns, down to the ret_vcc pin; the
+    # plane under the plates reaches the bottom strip on Metal2 below it
+    box("metal5", 491, 0, 499, 130)
+    label("metal5", "ret_vcc", 493, 1)
+    ret_vcc = strap("ret_vcc", "the supply bypass plates to the ret_vcc pin", 12)
+    ret_vcc.bar("metal5", (52 + 142.6) / 2, 8)
+    box("metal2", 491.5, 0, 498.5, 52)
+    box("metal3", 491, 36.5, 498.5, 38.3)
+    vias("via2", 491.5, 36.5, 498.5, 38.3)
+
+    # cdg's bottom plate down to the plane at the right of the bypass columns
+    box("metal2", 535, 128, 547.5, 136.7)
+    stack("metal2", "metal5", 541, 128, 547.5, 146)
+
+    # supply feed: vccin on the right edge, through xrfeed to the supply sheet
+    draw_feed(547, 60)
+
+
+def draw_feed(x, y):
+    """xrfeed turned upright with its vcc head at the left; both heads are stacked to TopMetal2
+    over their full 40 um, far more than 6 mA needs."""
+    device("rppd", x, y, rotation=90, w="40u", l="1.2u", b=0)
+    top, bottom = y + 0.02, y + 39.98
+    box("metal1", x - 5.0, top, x - 1.2, bottom)
+    stack("metal1", "topmetal2", x - 5.0, top, x - 2.1, bottom)
+    box("topmetal2", 538, top, x - 2.1, bottom)
+    box("metal1", x, top, RIGHT, bottom)
+    stack("metal1", "topmetal2", x + 2.0, top, RIGHT, bottom)
+    label("topmetal2", "vccin", RIGHT - 1, (top + bottom) / 2)
 
 
 def draw_vb2_diodes():
@@ -623,7 +678,6 @@ def draw_damped():
 
 
 def draw_pins():
-    label("metal3", "gnd", 5, 1.4)
     for name, x in (("vddl", 220), ("iref", 250), ("en", 280)):
         box("metal2", x - 1, 190, x + 1, 203.8)
         label("metal2", name, x, 203.3)
@@ -717,18 +771,18 @@ def draw_bias(x0, y0):
     track = {
         "vb2": 92.5, "on2": 91.6, "off2": 90.7, "vsw": 89.8, "g": 88.9, "dslow": 88.0,
         "ddelay": 87.1, "sg": 86.2, "x": 85.3, "d": 84.4, "iref": 83.5, "en": 82.6,
-        "enb": 81.7, "vb1": 80.8, "gnd": 79.9, "xs": 78.9,
+        "enb": 81.7, "vb1": 80.8, "vss": 79.9, "xs": 78.9,
     }
     span = {
         "vb2": (124.5, 290), "on2": (70.25, 121.85), "off2": (105.98, 134.65), "vsw": (4.25, 112.98),
         "g": (37.25, 111.25), "dslow": (61.25, 170), "ddelay": (68.25, 153), "sg": (75.25, 172),
         "x": (81.25, 150), "d": (49.25, 112.98), "iref": (46.6, 130), "en": (97.25, 160),
-        "enb": (98.15, 104.55), "vb1": (10, 105.96), "gnd": (25.25, 101.075), "xs": (133.38, 144.5),
+        "enb": (98.15, 104.55), "vb1": (10, 105.96), "vss": (25.25, 101.075), "xs": (133.38, 144.5),
     }
     for net, y in track.items():
         path("metal3", 0.4, (span[net][0], y), (span[net][1], y))
 
-    # substrate ties under the gnd rail
+    # substrate ties under the vss rail
     place("ptap1", 1.3, 4.5, w="297.4u", l="1u")
     for x in (4, 20, 35, 50, 65, 80, 95, 110, 125, 140, 160, 175, 190, 205, 220, 235, 250, 265, 280, 296):
         via(1, x, 5.0)
@@ -786,7 +840,7 @@ def draw_bias(x0, y0):
     path("metal1", 0.3, (40.5, 31.72), (40.5, 28.3))
     drop(40.5, 46.28, track["vsw"], first=1)
 
-    # xrbr from br up to rb, xrba from rb to gnd
+    # xrbr from br up to rb, xrba from rb to vss
     resistor(60, 17, 0.5, 26, 5, 1.0)
     resistor(66, 21, 0.5, 22, 2, 1.0, top_first=True)
     rect("metal1", 64.02, 43.13, 66.48, 43.43)
@@ -799,14 +853,14 @@ def draw_bias(x0, y0):
     via(1, 64.25, 43.28)
     tag("metal2", "rb", 55, 43.28)
 
-    # xrbb from vb1 to gnd
+    # xrbb from vb1 to vss
     resistor(4, 12, 1, 18.4, 2, 2.0, top_first=False)
     path("metal1", 0.3, (4.5, 11.72), (4.5, 5.0))
     via(1, 6.5, 11.72)
     path("metal2", 0.4, (6.5, 11.72), (9.5, 11.72))
     drop(10, 27, track["vb1"], first=0)
 
-    # mirror ties, returned to the gnd rail at the left edge
+    # mirror ties, returned to the vss rail at the left edge
     place("ptap1", 1.3, 48.5, w="69u", l="1u")
     drop(1.8, 5.0, 49.0, first=2, last=1)
     via(1, 1.8, 5.0)
@@ -826,13 +880,13 @@ def draw_bias(x0, y0):
     xrxb = resistor(83, 94.5, 0.5, 29.75, 4, 1.0)
     place("ptap1", 3.5, 93.0, w="83.5u", l="0.5u")
     place("ptap1", 3.5, 130.6, w="83.5u", l="1u")
-    drop(26.25, track["gnd"], 131.1, first=2, last=1)
+    drop(26.25, track["vss"], 131.1, first=2, last=1)
     via(1, 26.25, 93.25)
     for top in (xrg[0], xrd[0], xrds[0], xrxt[0]):
         drop(top[0], top[1], 132.4, first=1)
-    for end, net in ((xrsup[0], "vsw"), (xrsup[1], "gnd"), (xrg[1], "g"), (xrd[1], "d"),
+    for end, net in ((xrsup[0], "vsw"), (xrsup[1], "vss"), (xrg[1], "g"), (xrd[1], "d"),
                      (xrds[1], "dslow"), (xrdd[0], "d"), (xrdd[1], "ddelay"), (xrsg[0], "on2"),
-                     (xrsg[1], "sg"), (xrxt[1], "x"), (xrxb[0], "x"), (xrxb[1], "gnd")):
+                     (xrsg[1], "sg"), (xrxt[1], "x"), (xrxb[0], "x"), (xrxb[1], "vss")):
         drop(end[0], end[1], track[net], first=1)
 
     # hv pmos, sources up to a vcc tie under the rail
@@ -871,7 +925,7 @@ def draw_bias(x0, y0):
 
     # tie row under the pmos block
     place("ptap1", 101.5, 119.6, w="26u", l="1u")
-    drop(101.075, track["gnd"], 120.1, first=2, last=1)
+    drop(101.075, track["vss"], 120.1, first=2, last=1)
 
     # enable decode on vddl
     xmpinv = mos("pmos", 98.0, 73.0, 1, 0.13, 1)
@@ -895,7 +949,7 @@ def draw_bias(x0, y0):
     xmclamp = mos("nmosHV", 135.4, 73.0, 0.5, 5, 1)
     rect(THICK_OXIDE, 107.5, 72.48, 141.45, 77.52)
 
-    # row ties, returned to the gnd rail
+    # row ties, returned to the vss rail
     place("ptap1", 94.5, 71.0, w="47.5u", l="1u")
     for transistor in (xmninv, xmvb1, xmni1, xmni2, xmsgoff, xmsink):
         stripe = transistor[0][0]
@@ -903,7 +957,7 @@ def draw_bias(x0, y0):
     for transistor in (xmen, xmens, xmiref):
         for stripe in (transistor[0][0], transistor[0][2]):
             rect("metal1", stripe - 0.08, 71.5, stripe + 0.08, 73.0)
-    drop(95, 5.0, track["gnd"], first=0)
+    drop(95, 5.0, track["vss"], first=0)
     via(1, 95, 71.5)
 
     # gate risers
