@@ -158,9 +158,10 @@ def sheet(name, x1, y1, x2, y2, widest=26, slit=3, ends=6):
     height = (y2 - y1 - (count - 1) * slit) / count
     bars = []
     for index in range(count):
-        low = y1 + index * (height + slit)
-        bars.append((x1, low, x2, low + height))
-        box(name, x1, low, x2, low + height)
+        low = round((y1 + index * (height + slit)) / 0.005) * 0.005
+        high = round((y1 + index * (height + slit) + height) / 0.005) * 0.005
+        bars.append((x1, low, x2, high))
+        box(name, x1, low, x2, high)
     if count > 1:
         box(name, x1, y1, x1 + ends, y2)
         box(name, x2 - ends, y1, x2, y2)
@@ -287,7 +288,10 @@ def add_cuts(record, cuts):
         record.vias(via, count)
 
 
-RIGHT = 560
+RIGHT = 492
+TOP = 248.8
+ORDER = ["b1c", "b1", "e1", "e1l", "c1", "x", "b2c", "b2", "e2", "c2", "rfout", "vcc",
+         "ret_b1", "ret_e1", "ret_x", "ret_vcc", "vss"]
 
 
 def draw_ground():
@@ -301,59 +305,87 @@ def draw_ground():
     ptap(1, 0.9, RIGHT - 2)
 
     # vss pins at both ends, stacked up to TopMetal2
-    ends = ((0.5, 6.0), (RIGHT - 5.4, RIGHT))
-    cuts = []
-    for x1, x2 in ends:
-        cuts = stack("metal3", "topmetal2", x1, 0, x2, 2.8)
+    cuts = {}
+    for x1, x2, height in ((0.5, 6.0, 7.0), (RIGHT - 8.0, RIGHT, 20.0)):
+        for via, count in stack("metal3", "topmetal2", x1, 0, x2, height):
+            cuts[via] = cuts.get(via, 0) + count
         label("topmetal2", "vss", (x1 + x2) / 2, 1)
-    vss = strap("vss", "the bottom strip and the plane to the vss pins at both ends", 12)
-    vss.bar("metal1", RIGHT / 2, 2 * 2.8, layers=3)
-    for via, count in cuts:
-        vss.vias(via, 2 * count)
+
+    # The ground current enters the strip all along its length, so each half counts at a
+    # third of its length, and the two halves are in parallel.
+    vss = strap("vss", "the bottom strip to the vss pins at both ends, in parallel", 12)
+    vss.bar("metal1", RIGHT / 6, 2 * 2.8, layers=3)
+    for via, count in cuts.items():
+        vss.vias(via, count)
 
 
 def draw_plane():
-    # Metal2 ground plane in slotted bars under the capacitors whose bottom plate is ground,
-    # and under CXv, whose bottom plate is VCC; none under CDC, the gain step or the pairs,
-    # whose nodes there are not ground. It meets the bottom strip and every return strip.
+    # Metal2 ground plane in slotted bars under the capacitors, none under CDC, the gain
+    # step or the pairs, whose nodes there are not ground. It meets the bottom strip.
     sheet("metal2", 2, 0, 43.6, 91)
     sheet("metal2", 165.8, 0, 207.5, 42.6)
-    sheet("metal2", 218.9, 0, 441.4, 42.6)
+    sheet("metal2", 218.9, 0, 315.2, 42.6)
     box("metal2", 207.5, 10.2, 218.9, 19.8)
     box("metal2", 207.5, 22.8, 218.9, 42.6)
-    sheet("metal2", 449.8, 51.5, 540.2, 136.7)
+    sheet("metal2", 268, 45.6, 315.2, 98.2)
+    for x in (268, 309.2):
+        box("metal2", x, 42.6, x + 6, 45.6)
+    sheet("metal2", 318.2, 42.6, 364.2, 70)
+    box("metal2", 315.2, 46, 318.2, 50)
+    sheet("metal2", 366, 51.5, 456.4, 136.7)
+    box("metal2", 385, 0, 406, 52)
+
+    # the bias block's ground rail down to the plane
+    for x in (176, 240, 300):
+        riser(x, x + 6, 38, 108)
 
 
 def riser(x1, x2, y1, y2):
     """Metal2 and Metal3 joined by Via2 from the ground plane up to the bias block's rail."""
     for metal in ("metal2", "metal3"):
         box(metal, x1, y1, x2, y2)
-    vias("via2", x1, y1, x2, y2)
+    vias("via2", x1, y1, x2, y2 - 8.5)
 
 
 def draw_input():
-    # CB1, two plates stacked at the left edge, top plates on TopMetal2 down to the b1c pin
+    # CB1, two plates stacked at the left edge, top plates on a TopMetal2 sheet that runs
+    # along the bottom to the b1c pin
     lower, upper = rfcap(2, 3), rfcap(2, 50)
-    box("topmetal2", 8.1, 0, 37.1, 85.6)
+    box("topmetal2", 8.1, 9, 37.1, 85.6)
     plate_cuts = 0
     for cap in (lower, upper):
         plate_cuts += vias("topvia2", *cap.via_area)
-        box("metal5", cap.minus[0], cap.minus[1], 47.5, cap.minus[3])
-
-    # CB1's return on Metal5 to its own pin, clear of the plane and the bottom strip
-    box("metal5", 43.6, 0, 47.5, upper.minus[3])
-    label("metal5", "ret_b1", 45.5, 1)
-    ret_b1 = strap("ret_b1", "CB1's bottom plates to the ret_b1 pin", 3)
-    ret_b1.bar("metal5", (centre(lower.minus)[1] + centre(upper.minus)[1]) / 2, 3.9)
-    label("topmetal2", "b1c", 22.6, 1)
-    b1c = strap("b1c", "CB1's plates to the b1c pin", 3)
-    b1c.bar("topmetal2", lower.plate[1] + 15 - 1, 30)
+    box("topmetal2", 37.1, 9, 76, 19)
+    box("topmetal2", 68, 0, 76, 19)
+    label("topmetal2", "b1c", 72, 1)
+    b1c = strap("b1c", "CB1's plates along the bottom to the b1c pin", 3)
     b1c.vias("topvia2", plate_cuts)
+    b1c.bar("topmetal2", centre(lower.plate)[1] - 14, 29)
+    b1c.bar("topmetal2", 72 - centre(lower.plate)[0], 10)
+    b1c.bar("topmetal2", 14, 8)
+
+    # CB1's return: TopMetal1 over Metal5 beside the plates, down to the ret_b1 pin
+    ret_top = upper.minus[3]
+    for cap in (lower, upper):
+        box("metal5", cap.minus[0], cap.minus[1], 47.5, cap.minus[3])
+    box("metal5", 43.6, 0, 47.5, ret_top)
+    box("topmetal1", 39.4, 0, 47.2, ret_top)
+    ret_cuts = vias("topvia1", 43.6, 0, 47.2, ret_top)
+    for cap in (lower, upper):
+        ret_cuts += vias("topvia1", 39.4, cap.minus[1], 43.2, cap.minus[3])
+    pad_cuts = topvias(39.4, 0, 47.2, 6)
+    label("topmetal2", "ret_b1", 43.3, 1)
+    ret_b1 = strap("ret_b1", "CB1's bottom plates to the ret_b1 pin", 3)
+    ret_b1.vias("topvia1", ret_cuts)
+    ret_b1.bar("topmetal1", (centre(lower.minus)[1] + centre(upper.minus)[1]) / 2, 7.8)
+    ret_b1.vias("topvia2", pad_cuts)
 
     # base feed rb1 from VB1, its b1c end on Metal3 to a stack beside CB1
     device("rppd", 126, 46, w="0.5u", l="1.85u", b=0)
     box("metal2", 125.9, 45.4, 131, 46.0)
-    box("metal2", 129, 45.4, 131, 60)
+    box("metal2", 129, 45.4, 131, 62)
+    box("metal2", 69, 60, 131, 62)
+    box("metal2", 69, 60, 71, 101)
     box("via1", 126.155, 45.625, 126.345, 45.815)
     box("metal1", 126.02, 47.98, 126.48, 55)
     box("metal1", 125.9, 53, 126.6, 55)
@@ -381,39 +413,45 @@ def draw_input():
     label("topmetal2", "b1", 120, 1)
     b1.bar("topmetal2", 5, 8)
 
-    # e1: the emitter sheet runs straight down to the pin
+    # e1: the emitter sheet down to TopMetal2, which runs on to the pin beside CE1
     emitter = q1["emitter"]
-    pin_cuts = topvias(emitter[0], 0, emitter[2], 4)
-    label("topmetal2", "e1", q1["middle"][0], 1)
+    pin_cuts = vias("topvia2", emitter[0], 0, emitter[2], 12)
+    box("topmetal2", emitter[0], 0, 172, 12)
+    label("topmetal2", "e1", 168, 1)
     e1 = strap("e1", "Q1's emitters to the e1 pin", 12)
     add_cuts(e1, q1["cuts"]["emitter"])
     e1.bar("topmetal1", q1["middle"][1] - 2, emitter[2] - emitter[0])
     e1.vias("topvia2", pin_cuts)
+    e1.bar("topmetal2", 168 - q1["middle"][0], 12)
 
-    # CE1: two plates symmetric beside the e1l pin, each returned to ground on its far side
+    # CE1: two plates symmetric beside the e1l pin
     left, right = rfcap(166, 3, mirror=True), rfcap(219.2, 3)
     box("topmetal1", 207.2, 0, 219.2, left.plus[3])
     e1l_cuts = topvias(208, 0, 218.4, 4)
     label("topmetal2", "e1l", 213.2, 1)
-    # CE1's returns: a Metal3 and Metal4 bus under both plates, down to the ret_e1 pin on Metal5
+
+    # CE1's returns meet on a Metal3 and Metal4 bus under both plates, which drops to the
+    # ret_e1 pin beside the right plate
     box("metal5", 162.2, left.minus[1], left.minus[2], left.minus[3])
     box("metal5", right.minus[0], right.minus[1], 264.3, right.minus[3])
-    bus = (162.2, left.minus[1], 264.3, left.minus[3])
+    bus = (162.2, 10.6, 264.3, 36.6)
     for metal in ("metal3", "metal4"):
         box(metal, *bus)
     vias("via3", *bus)
-    for x1, x2 in ((162.2, 165.8), (260.8, 264.3)):
-        vias("via4", x1, bus[1], x2, bus[3])
-    box("metal5", 260.8, 0, 264.3, right.minus[3])
-    label("metal5", "ret_e1", 262.5, 1)
-    ret_e1 = strap("ret_e1", "CE1's bottom plates to the ret_e1 pin", 12)
+    vias("via4", 162.2, left.minus[1], left.minus[2], left.minus[3])
+    vias("via4", 256.1, bus[1], 264.3, bus[3])
+    for metal in ("metal4", "metal5", "topmetal1"):
+        box(metal, 256.1, 0, 264.3, bus[3])
+    vias("via4", 256.1, 3.2, 264.3, bus[1])
+    leg_cuts = vias("topvia1", 256.1, 0, 264.3, right.minus[3])
+    pad_cuts = topvias(256.5, 0, 264.3, 6)
+    label("topmetal2", "ret_e1", 260.4, 1)
+    ret_e1 = strap("ret_e1", "CE1's bottom plates to the ret_e1 pin; the far plate's share "
+                             "crosses the bus, counted at half its length", 12)
     ret_e1.bar("metal3", (bus[2] - bus[0]) / 2, bus[3] - bus[1], layers=2)
-    ret_e1.bar("metal5", centre(right.minus)[1], 3.5)
-
-    # ground rail of the bias block down to the plane, beside CE1
-    for x in (186, 240):
-        riser(x, x + 6, 38, 59.5)
-        box("metal3", x, 59.5, x + 6, 68)
+    ret_e1.vias("topvia1", leg_cuts)
+    ret_e1.bar("topmetal1", centre(right.minus)[1], 8.2)
+    ret_e1.vias("topvia2", pad_cuts)
 
     # RE1 under the e1l strap, in the reference chain's orientation. The 4.5 mA path adds
     # about 0.3 ohm: the e1 and e1l straps (0.14 ohm each) and RE1's two heads, which land
@@ -428,15 +466,15 @@ def draw_input():
     e1.returns(q1["middle"][1] - 2, 213.2 - q1["middle"][0])
     e1l.returns(q1["middle"][1] - 2, 213.2 - q1["middle"][0])
 
-    # c1: over CE1 on TopMetal2 to its pin
+    # c1: over CE1 on TopMetal2 to its pin at the left edge of CXg
     collector = q1["collector"]
-    box("topmetal2", collector[2], collector[1], 272, collector[3])
-    box("topmetal2", 262, 0, 272, collector[3])
-    label("topmetal2", "c1", 267, 1)
+    box("topmetal2", collector[2], collector[1], 274.5, collector[3])
+    box("topmetal2", 266.5, 0, 274.5, collector[3])
+    label("topmetal2", "c1", 270.5, 1)
     c1 = strap("c1", "Q1's collector bars over CE1 to the c1 pin", 12)
     add_cuts(c1, q1["cuts"]["collector"])
-    c1.bar("topmetal2", 267 - q1["middle"][0], collector[3] - collector[1])
-    c1.bar("topmetal2", centre(collector)[1] - 2, 10)
+    c1.bar("topmetal2", 270.5 - q1["middle"][0], collector[3] - collector[1])
+    c1.bar("topmetal2", centre(collector)[1] - 2, 8)
 
 
 def draw_gain_step():
@@ -470,113 +508,139 @@ def draw_gain_step():
     box("metal1", 262.8, 8.5, 264.6, 11)
     vias("via1", 262.8, 8.5, 264.6, 11)
 
+
 def draw_interstage():
-    # X: CXv and CXg beside the pin, top plates joined on one TopMetal2 sheet
-    cxv, cxg = rfcap(285, 3, 36, 30), rfcap(340, 3, 36, 30)
-    # the pin sits between the plates, because its strap is common to Q1's collector loop and
-    # Q2's emitter loop
-    bars = sheet("topmetal2", 275, 8.6, 381.6, 44.6)
-    box("topmetal2", 275, 8.6, 283, 50.5)
-    box("topmetal2", 328, 0, 344, 8.6)
-    plate_cuts = [vias_under("topvia2", cap.via_area, bars) for cap in (cxv, cxg)]
-    label("topmetal2", "x", 336, 1)
-    x = strap("x", "x pin between CXv and CXg to their plates", 12)
-    x.bar("topmetal2", 8.6 + 4, 16)
-    x.bar("topmetal2", (cxg.plate[0] - cxv.plate[2]) / 2, 2 * (cxv.plate[3] - cxv.plate[1]))
+    # X: CXg on the bottom row with CXv above it, top plates on one TopMetal2 sheet whose tab
+    # is the x pin, at the foot of CXg
+    cxg, cxv = rfcap(268, 3, 36, 30), rfcap(268, 51, 36, 30)
+    bars = sheet("topmetal2", 276.5, 8.6, 308.6, 92.6)
+    box("topmetal2", 276.5, 0, 292.5, 12)
+    plate_cuts = [vias_under("topvia2", cap.via_area, bars) for cap in (cxg, cxv)]
+    label("topmetal2", "x", 284.5, 1)
+    x = strap("x", "x pin at the foot of CXg, CXv above it on the same sheet", 12)
+    x.bar("topmetal2", cxg.plate[1] + 4, 16)
+    x.bar("topmetal2", (cxv.plate[1] - cxg.plate[1]) / 2, 2 * (cxg.plate[3] - cxg.plate[1]))
     x.vias("topvia2", sum(plate_cuts))
 
-    # CXv's bottom plate to the supply bus in the gap above the row
-    box("metal5", cxv.minus[0], cxv.minus[1], 337.5, cxv.minus[3])
-    box("topmetal1", 333.5, cxv.minus[1], 337.5, 58.5)
-    vias("topvia1", 333.5, cxv.minus[1], 337.5, cxv.minus[3])
-    box("topmetal2", 333.5, 52.5, 449.8, 58.5)
-    vias("topvia2", 333.5, 52.5, 337.5, 58.5)
+    # CXv's bottom plate to the supply sheet over the top of the column
+    box("topmetal1", 310.9, cxv.minus[1], 317, 98)
+    vias("topvia1", 310.9, cxv.minus[1], 315.2, cxv.minus[3])
+    box("topmetal1", 310.9, 90, 372, 98)
+    vias("topvia2", 366, 90, 372, 98)
 
-    # X from the bias block: stub stack into the sheet, and on Metal4 to the damped bypass
-    box("metal2", 269, 45, 271, 60)
-    stack("metal2", "topmetal2", 267, 45, 275, 50.5)
-    box("metal4", 267, 45, 271, 58.5)
-    box("metal4", 267, 56, 425, 58.5)
-    box("metal4", 422, 56, 425, 120)
+    # X on Metal4 from the sheet's top to the bias block's x stub and up to the damped bypass
+    stack("metal4", "topmetal2", 280, 94, 290, 99)
+    box("topmetal2", 280, 92, 290, 99)
+    box("metal4", 209, 96, 365.4, 99)
+    box("metal2", 209, 96, 211, 101)
+    box("metal3", 209, 96, 211, 99)
+    vias("via2", 209, 96, 211, 99)
+    vias("via3", 209, 96, 211, 99)
+    box("metal4", 362.4, 96, 365.4, 165)
 
-    # CB2 beside CXg, both returned to one short strip between them and down to ret_x
-    cb2 = rfcap(394.2, 3, 36, 30, mirror=True)
-    box("metal5", cxg.minus[0], cxg.minus[1], cb2.minus[2], cxg.minus[3])
-    box("metal5", 387.6, 0, 393.8, cxg.minus[3])
-    label("metal5", "ret_x", 390.7, 1)
-    ret_x = strap("ret_x", "CXg's and CB2's bottom plates to the ret_x pin", 12)
-    ret_x.bar("metal5", (cb2.minus[2] - cxg.minus[0]) / 2, cxg.minus[3] - cxg.minus[1])
-    ret_x.bar("metal5", centre(cxg.minus)[1], 6.2)
-    bars = sheet("topmetal2", cb2.plate[0], cb2.plate[1], 451, cb2.plate[3])
-    box("topmetal2", 443, 0, 451, 47.8)
+    # CB2 above Q2; CXg's and CB2's bottom plates meet on a short Metal5 bridge beside the
+    # column, which runs over Q2 to the ret_x pin
+    cb2 = rfcap(317, 29, 36, 30, mirror=True)
+    bridge = (cxg.minus[0], 21.5, cb2.minus[2], cxg.minus[3])
+    for metal in ("metal4", "metal5"):
+        box(metal, *bridge)
+    vias("via4", bridge[0], 33, bridge[2], bridge[3])
+    channel = (311, 21.5, 365.5, 32.5)
+    for metal in ("metal4", "metal5"):
+        box(metal, *channel)
+        box(metal, 353.5, 0, 365.5, channel[3])
+    vias("via4", *channel)
+    vias("via4", 353.5, 3.2, 365.5, channel[1])
+    box("topmetal1", 311, 22.2, 365.5, channel[3])
+    box("topmetal1", 353.5, 0, 365.5, channel[3])
+    leg_cuts = vias("topvia1", 311, 22.2, 365.5, channel[3])
+    leg_cuts += vias("topvia1", 353.5, 0, 365.5, 22.2)
+    pad_cuts = topvias(353.5, 0, 365.5, 6)
+    label("topmetal2", "ret_x", 359.5, 1)
+    ret_x = strap("ret_x", "bridge of CXg and CB2 over Q2 to the ret_x pin", 12)
+    ret_x.vias("topvia1", leg_cuts)
+    ret_x.bar("topmetal1", 359.5 - centre(cxg.minus)[0], channel[3] - 22.2)
+    ret_x.bar("topmetal1", centre(channel)[1], 12)
+    ret_x.vias("topvia2", pad_cuts)
+
+    # b2c: CB2's sheet to a narrow line down between CXg and the b2 pin
+    bars = sheet("topmetal2", cb2.plate[0], cb2.plate[1], cb2.plate[2], cb2.plate[3])
     plate_cuts = vias_under("topvia2", cb2.via_area, bars)
-    label("topmetal2", "b2c", 447, 1)
-    b2c = strap("b2c", "b2c pin to CB2's plate", 3)
-    b2c.bar("topmetal2", 30, 8)
+    box("topmetal2", 310.6, 36, cb2.plate[0] + 1, 44)
+    box("topmetal2", 310.6, 0, 313.6, 44)
+    label("topmetal2", "b2c", 312.1, 1)
+    b2c = strap("b2c", "CB2's plate to the b2c pin", 3)
     b2c.vias("topvia2", plate_cuts)
+    b2c.bar("topmetal2", centre(cb2.plate)[0] - 312.1, 8)
+    b2c.bar("topmetal2", 40, 3)
 
-    # base feed rb2 from VB2 above the b2c pin
-    stack("metal1", "topmetal2", 443, 44, 451, 47.8)
-    device("rppd", 443.5, 47.9, w="0.5u", l="1.85u", b=0)
-    box("via1", 443.655, 49.94, 443.845, 50.13)
-    box("metal2", 409, 49.8, 457, 50.6)
-    box("metal2", 409, 49.8, 411, 60)
-    label("metal2", "vb2", 410, 55)
+    # base feed rb2 from VB2 above CB2
+    stack("metal2", "topmetal2", 345, 72, 353, 78)
+    box("topmetal2", 345, 68, 353, 78)
+    device("rppd", 345.5, 79.0, w="0.5u", l="1.85u", b=0)
+    box("metal1", 345.3, 76.6, 346.2, 79.0)
+    vias("via1", 345.3, 76.6, 346.2, 77.6)
+    box("metal1", 345.5, 80.85, 346.2, 81.6)
+    box("via1", 345.655, 81.04, 345.845, 81.23)
+    box("metal2", 320, 80.7, 346.2, 81.6)
+    label("metal2", "vb2", 321, 95)
 
 
 def draw_stage2():
-    q2 = npn_pair(467, 11, 4, 15.5)
+    q2 = npn_pair(329, 11, 4, 15.5)
     b2 = strap("b2", "Q2's base bars to the b2 pin", 6)
     base_sheet(b2, q2)
-    feed(b2, ("metal2", "metal3", "metal4", "metal5"), 456.75, 3.6, q2["span"][0], 8.0)
-    add_cuts(b2, stack("metal5", "topmetal2", 453.5, 3.6, 460, 9.97))
-    box("topmetal2", 453.5, 0, 460, 9.97)
-    label("topmetal2", "b2", 456.5, 1)
-    b2.bar("topmetal2", 5, 6.5)
+    feed(b2, ("metal2", "metal3", "metal4", "metal5"), 318.8, 3.6, q2["span"][0], 8.0)
+    add_cuts(b2, stack("metal5", "topmetal2", 315.6, 3.6, 322, 9.97))
+    box("topmetal2", 315.6, 0, 322, 9.97)
+    label("topmetal2", "b2", 318.8, 1)
+    b2.bar("topmetal2", 5, 6.4)
 
     emitter = q2["emitter"]
-    pin_cuts = topvias(emitter[0], 0, emitter[2], 4)
+    pin_cuts = topvias(emitter[0] + 0.8, 0, emitter[2], 4)
     label("topmetal2", "e2", q2["middle"][0], 1)
     e2 = strap("e2", "Q2's emitters to the e2 pin", 12)
     add_cuts(e2, q2["cuts"]["emitter"])
     e2.bar("topmetal1", q2["middle"][1] - 2, emitter[2] - emitter[0])
     e2.vias("topvia2", pin_cuts)
 
-    # VB2 diodes above Q2, and the divider's bottom resistor
-    with frame(db.DCplxTrans(1, 0, False, 46, -5)):
+    # VB2 diodes above CB2, and the divider's bottom resistor
+    with frame(db.DCplxTrans(1, 0, False, -89, 48.5)):
         draw_vb2_diodes()
 
-    # c2 over the supply pin to its own pin, where CDC's plate joins it
+    # c2 over the ret_x and vcc pins to its own pin, where CDC's plate joins it
     collector = q2["collector"]
-    box("topmetal2", collector[2], collector[1], 511.2, collector[3])
-    box("topmetal2", 503.2, 0, 511.2, collector[3])
-    label("topmetal2", "c2", 507.2, 1)
+    box("topmetal2", collector[0], 10, 405, 30)
+    box("topmetal2", 397, 0, 405, 30)
+    label("topmetal2", "c2", 401, 1)
     c2 = strap("c2", "Q2's collector bars to the c2 pin; CDC joins at the pin", 12)
     add_cuts(c2, q2["cuts"]["collector"])
-    c2.bar("topmetal2", 507.2 - q2["middle"][0], collector[3] - collector[1])
-    c2.bar("topmetal2", centre(collector)[1] - 2, 8)
+    c2.bar("topmetal2", 401 - q2["middle"][0], 20)
+    c2.bar("topmetal2", 18, 8)
 
+
+def draw_output():
     # CDC and rfout
-    cdc = rfcap(507, 3, 28, 20)
-    box("topmetal2", 503.2, cdc.plate[1], cdc.plate[2], cdc.plate[3])
+    cdc = rfcap(417.6, 3, 28, 20)
+    box("topmetal2", 405, cdc.plate[1], cdc.plate[2], cdc.plate[3])
     vias("topvia2", *cdc.via_area)
-    box("metal5", cdc.minus[0], cdc.minus[1], 552.5, cdc.minus[3])
-    rfout_cuts = stack("metal5", "topmetal2", 547, cdc.minus[1], 552.5, 22)
-    box("topmetal2", 547, 0, 552.5, 22)
-    label("topmetal2", "rfout", 549.75, 1)
+    box("metal5", cdc.minus[0], cdc.minus[1], 462.3, cdc.minus[3])
+    rfout_cuts = stack("metal5", "topmetal2", 456.8, cdc.minus[1], 462.3, 22)
+    box("topmetal2", 456.8, 0, 462.3, 22)
+    label("topmetal2", "rfout", 459.55, 1)
     rfout = strap("rfout", "CDC's bottom plate to the rfout pin", 12)
     rfout.bar("metal5", 8, 20)
     add_cuts(rfout, rfout_cuts)
     rfout.bar("topmetal2", 14, 5.5)
 
-    # supply: pin on TopMetal1 under c2, up to a sheet over the four bypass plates
-    box("topmetal1", 491.5, 0, 499.5, 48)
-    pin_cuts = topvias(491.5, 0, 499.5, 4)
-    box("topmetal2", 491.5, 44, 499.5, 52)
-    sheet_cuts = vias("topvia2", 491.5, 44, 499.5, 48)
-    label("topmetal2", "vcc", 495.5, 1)
-    caps = [rfcap(449.8, 52), rfcap(449.8, 95.5), rfcap(499, 52, mirror=True), rfcap(499, 95.5, mirror=True)]
-    bars = sheet("topmetal2", 449.8, 52, 540.2, 141.3)
+    # supply: pin on TopMetal1 under c2's strap, up to a sheet over the four bypass plates
+    box("topmetal1", 387, 0, 395, 48)
+    pin_cuts = topvias(387, 0, 395, 4)
+    box("topmetal2", 387, 44, 395, 52)
+    sheet_cuts = vias("topvia2", 387, 44, 395, 48)
+    label("topmetal2", "vcc", 391, 1)
+    caps = [rfcap(366, 52), rfcap(366, 95.5), rfcap(415.2, 52, mirror=True), rfcap(415.2, 95.5, mirror=True)]
+    bars = sheet("topmetal2", 366, 52, 456.4, 141.3)
     for cap in caps:
         vias_under("topvia2", cap.via_area, bars)
     vcc = strap("vcc", "vcc pin to the supply bypass", 12)
@@ -585,22 +649,26 @@ def draw_stage2():
     vcc.vias("topvia2", sheet_cuts)
     vcc.bar("topmetal2", 26, 40)
 
-    # bypass returns to one Metal5 strip between the columns, down to the ret_vcc pin; the
-    # plane under the plates reaches the bottom strip on Metal2 below it
-    box("metal5", 491, 0, 499, 130)
-    label("metal5", "ret_vcc", 493, 1)
+    # bypass returns on one strip between the columns, straight down to the ret_vcc pin
+    top = caps[1].minus[3]
+    for metal in ("metal4", "metal5", "topmetal1"):
+        box(metal, 407.2, 0, 415.2, top)
+    vias("via4", 407.2, 3.2, 415.2, top)
+    leg_cuts = vias("topvia1", 407.2, 0, 415.2, top)
+    pad_cuts = topvias(407.2, 0, 415.2, 6)
+    label("topmetal2", "ret_vcc", 411.2, 1)
     ret_vcc = strap("ret_vcc", "the supply bypass plates to the ret_vcc pin", 12)
-    ret_vcc.bar("metal5", (52 + 142.6) / 2, 8)
-    box("metal2", 491.5, 0, 498.5, 52)
-    box("metal3", 491, 36.5, 498.5, 38.3)
-    vias("via2", 491.5, 36.5, 498.5, 38.3)
+    ret_vcc.vias("topvia1", leg_cuts)
+    ret_vcc.bar("topmetal1", (centre(caps[0].minus)[1] + centre(caps[1].minus)[1]) / 2, 8)
+    ret_vcc.vias("topvia2", pad_cuts)
 
     # cdg's bottom plate down to the plane at the right of the bypass columns
-    box("metal2", 535, 128, 547.5, 136.7)
-    stack("metal2", "metal5", 541, 128, 547.5, 146)
+    box("metal2", 454, 130, 466, 136.7)
+    box("metal2", 458, 130, 466, 192)
+    stack("metal2", "metal5", 458, 186, 466, 192)
 
     # supply feed: vccin on the right edge, through xrfeed to the supply sheet
-    draw_feed(547, 60)
+    draw_feed(471, 55)
 
 
 def draw_feed(x, y):
@@ -610,7 +678,7 @@ def draw_feed(x, y):
     top, bottom = y + 0.02, y + 39.98
     box("metal1", x - 5.0, top, x - 1.2, bottom)
     stack("metal1", "topmetal2", x - 5.0, top, x - 2.1, bottom)
-    box("topmetal2", 538, top, x - 2.1, bottom)
+    box("topmetal2", 454, top, x - 2.1, bottom)
     box("metal1", x, top, RIGHT, bottom)
     stack("metal1", "topmetal2", x + 2.0, top, RIGHT, bottom)
     label("topmetal2", "vccin", RIGHT - 1, (top + bottom) / 2)
@@ -622,7 +690,8 @@ def draw_vb2_diodes():
         box("metal1", x - 1.6, 35.74, x - 0.9, 35.98)
         box("metal1", x - 1.6, 38.01, x - 0.9, 38.25)
         box("metal1", x - 1.6, 35.74, x - 1.3, 39.6)
-    box("metal2", 409, 37.8, 411, 55.6)
+    box("metal2", 409, 32.2, 411, 51.5)
+    box("metal2", 409, 50.0, 440, 52.0)
     box("metal1", 410.2, 38.01, 413.1, 38.25)
     box("metal1", 410.2, 37.8, 410.8, 38.45)
     box("via1", 410.405, 38.035, 410.595, 38.225)
@@ -638,49 +707,50 @@ def draw_vb2_diodes():
     label("metal2", "vm", 426, 37)
     box("metal1", 439.63, 40.02, 439.93, 43.0)
     ptap(409.5, 42.3, 33)
-    box("metal3", 414, 41.5, 445.5, 43.3)
+    box("metal3", 394, 41.5, 445.5, 43.3)
     vias("via1", 430, 42.35, 442, 43.25)
     vias("via2", 430, 42.35, 442, 43.25)
     box("metal2", 430, 42.3, 445, 43.3)
+    vias("via2", 397.5, 41.5, 401, 43.3)
+
 
 def draw_damped():
     # damped bypass of X above the supply bypass: cdv to VCC on the left, cdg to ground on
     # the right
-    device("cmim", 425.6, 143.2, w="60u", l="60u")
-    device("cmim", 488.6, 143.2, w="60u", l="60u")
+    device("cmim", 366, 188.2, w="60u", l="60u")
+    device("cmim", 429, 188.2, w="60u", l="60u")
 
     # cdv's bottom plate from the supply sheet, and from the bias block's supply rail
-    box("metal5", 470, 137.5, 486, 143.2)
-    box("topmetal1", 470, 137.5, 486, 141.3)
-    vias("topvia1", 470, 137.5, 486, 141.3)
-    vias("topvia2", 470, 137.5, 486, 141.3)
-    box("metal3", 418, 192, 425, 200)
-    stack("metal3", "metal5", 420.5, 192, 425, 200)
-    box("metal5", 420.5, 192, 426, 200)
+    box("metal5", 410.4, 137.5, 426.4, 188.2)
+    box("topmetal1", 410.4, 137.5, 426.4, 141.3)
+    vias("topvia1", 410.4, 137.5, 426.4, 141.3)
+    vias("topvia2", 410.4, 137.5, 426.4, 141.3)
+    box("metal3", 355, 232, 368, 240)
+    stack("metal3", "metal5", 360, 232, 368, 240)
 
     # rdv: X to cdv's top plate
-    device("rppd", 427, 112, w="4u", l="0.5u", b=0)
-    box("metal1", 422, 110.3, 431, 111.87)
-    stack("metal1", "metal4", 422, 110.3, 426, 111.87)
-    box("metal1", 427, 112.63, 431, 116)
-    stack("metal1", "topmetal1", 427, 113.5, 431, 116)
-    box("topmetal1", 427, 113.5, 431, 144)
+    device("rppd", 367.4, 157, w="4u", l="0.5u", b=0)
+    box("metal1", 362.4, 155.3, 371.4, 156.87)
+    stack("metal1", "metal4", 362.4, 155.3, 366.4, 156.87)
+    box("metal1", 367.4, 157.63, 371.4, 161)
+    stack("metal1", "topmetal1", 367.4, 158.5, 371.4, 161)
+    box("topmetal1", 367.4, 158.5, 371.4, 189)
 
     # rdg: X to cdg's top plate, on TopMetal2 over cdv
-    device("rppd", 433, 104, w="4u", l="0.5u", b=0)
-    box("metal1", 422, 102.3, 437, 103.87)
-    stack("metal1", "metal4", 422, 102.3, 426, 103.87)
-    box("metal1", 433, 104.63, 437, 108)
-    stack("metal1", "topmetal2", 433, 105.5, 437, 108)
-    box("topmetal2", 433, 105.5, 437, 172)
-    box("topmetal2", 433, 166, 540, 172)
-    vias("topvia2", 492, 166, 540, 172)
+    device("rppd", 373.4, 149, w="4u", l="0.5u", b=0)
+    box("metal1", 362.4, 147.3, 377.4, 148.87)
+    stack("metal1", "metal4", 362.4, 147.3, 366.4, 148.87)
+    box("metal1", 373.4, 149.63, 377.4, 153)
+    stack("metal1", "topmetal2", 373.4, 150.5, 377.4, 153)
+    box("topmetal2", 373.4, 150.5, 377.4, 217)
+    box("topmetal2", 373.4, 211, 480.4, 217)
+    vias("topvia2", 432.4, 211, 480.4, 217)
 
 
 def draw_pins():
-    for name, x in (("vddl", 220), ("iref", 250), ("en", 280)):
-        box("metal2", x - 1, 190, x + 1, 203.8)
-        label("metal2", name, x, 203.3)
+    for name, x in (("vddl", 160), ("iref", 190), ("en", 220)):
+        box("metal2", x - 1, 230, x + 1, TOP)
+        label("metal2", name, x, TOP - 0.5)
     label("metal2", "vb1", 130, 50)
 
 
@@ -1030,9 +1100,11 @@ if __name__ == "__main__":
     draw_input()
     draw_interstage()
     draw_stage2()
+    draw_output()
     draw_damped()
-    draw_bias(120, 60)
+    draw_bias(60, 100)
     draw_pins()
     write()
+    STRAPS.sort(key=lambda record: ORDER.index(record.name))
     strapcalc.write_spice(STRAPS, "design/straps.spice")
     strapcalc.write_table(STRAPS, "doc/strap_table.rst")
