@@ -351,103 +351,146 @@ No block stopped working and no row was missed at the crossings.
 Layout
 ------
 
-The core is drawn by ``layout/lna_core.py``, a klayout.db script that ``make layout`` runs into ``build/gds/lna_core.gds``. IHP's PCells are placed at explicit coordinates and wired by explicit boxes and via arrays. The core measures 553 by 203.8 um, an area of 112,700 um2 (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml``). It passes the kit's DRC and an LVS match. Density fill is not drawn, and antenna rules are not run.
+The core is drawn by ``layout/lna_core.py``, a klayout.db script that ``make layout`` runs into ``build/gds/lna_core.gds``. IHP's PCells are placed at explicit coordinates and wired by explicit boxes and via arrays. The core measures 492 by 248.8 um, an area of 122,410 um2 (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml --only drc,lvs``). It passes the kit's DRC and an LVS match. Density fill is not drawn, and antenna rules are not run.
 
-The RF devices sit in one row along the bottom edge, grouped by the coil that each pin serves: CB1 at the left edge, the gain step, Q1, CE1 on either side of the e1l pin, the two CX plates on either side of the X pin, CB2 beside CXg, Q2 with the VB2 diodes above it, CDC and the supply bypass. The bias block fills the region above the row, with the mirror reference and its emitter chain at its lower-left corner, 63 um above Q1. The damped bypass of X sits at the upper right, above the supply bypass.
+The RF devices sit along the bottom edge, grouped by the coil that each pin serves: CB1 at the left edge, the gain step, Q1, CE1 on either side of the e1l pin, then T2's group, with CXg on the bottom row and CXv above it at the x pin, Q2 beside CXg and CB2 above Q2, and then the output group, with CDC at the c2 pin and the supply bypass above it. The VB2 diodes sit above CB2. The bias block fills the region above the RF devices from x = 60 um, with the mirror reference and its emitter chain at its lower-left corner. The damped bypass of X sits at the upper right, above the supply bypass, and the supply feed xrfeed stands upright at the right edge, between the vccin pin and the supply sheet.
 
-.. list-table:: Pins of the drawn core (x along the bottom edge unless stated)
+.. list-table:: Pins of the drawn core (label x along the bottom edge unless stated)
    :header-rows: 1
 
    * - pin
      - layer
      - position (um)
      - coil
+   * - vss
+     - TopMetal2
+     - 3.25 and 488
+     -
+   * - ret_b1
+     - TopMetal2
+     - 43.3
+     -
    * - b1c
      - TopMetal2
-     - 8.1 to 37.1
+     - 72
      - T1
    * - b1
      - TopMetal2
-     - 116 to 124
+     - 120
      - T1
    * - e1
      - TopMetal2
-     - 131.7 to 161.5
+     - 168
      - Le
    * - e1l
      - TopMetal2
-     - 208 to 218.4
+     - 213.2
      - Le
+   * - ret_e1
+     - TopMetal2
+     - 260.4
+     -
    * - c1
      - TopMetal2
-     - 262 to 272
+     - 270.5
      - T2
    * - x
      - TopMetal2
-     - 328 to 344
+     - 284.5
      - T2
    * - b2c
      - TopMetal2
-     - 443 to 451
+     - 312.1
      - T2
    * - b2
      - TopMetal2
-     - 453.5 to 460
+     - 318.8
      - T2
    * - e2
      - TopMetal2
-     - 465.7 to 489.4
+     - 339.5
      - T2
+   * - ret_x
+     - TopMetal2
+     - 359.5
+     -
    * - vcc
      - TopMetal2
-     - 491.5 to 499.5
+     - 391
      - Lc
    * - c2
      - TopMetal2
-     - 503.2 to 511.2
+     - 401
      - Lc
+   * - ret_vcc
+     - TopMetal2
+     - 411.2
+     -
    * - rfout
      - TopMetal2
-     - 547 to 552.5
+     - 459.55
+     -
+   * - vccin
+     - TopMetal2
+     - right edge, y = 75
      -
    * - lowgain
      - Metal4
-     - left edge, y = 45 to 46.4
+     - left edge, y = 45.7
      -
    * - vddl, iref, en
      - Metal2
-     - 220, 250 and 280 on the top edge
-     -
-   * - gnd
-     - Metal1 to Metal3
-     - strip along the bottom edge, y = 0 to 3
+     - 160, 190 and 220 on the top edge
      -
 
-Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
+Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. The pins of T1 span 48 um, those of Le 45.2 um, those of T2 69 um and those of Lc 10 um. The returns and the vss pins lie outside every coil's span. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
 
 .. image:: figures/floorplan.png
 
-Q1's two halves sit side by side in one orientation, as do Q2's. The reference HBT sits above Q1, and its chain of nine rppd units lies in one row in RE1's orientation. The VB2 diodes sit above Q2. The nets that the dc benches probe inside the core (cr, er, ca, rb, cb, vd, vm, vb1 and vb2) are ports of the core, labelled on metal.
+Q1's two halves sit side by side in one orientation, as do Q2's. The reference HBT sits about 100 um above Q1, and its chain of nine rppd units lies in one row in RE1's orientation. The nets that the dc benches probe inside the core (cr, er, ca, rb, cb, vd, vm, vb1 and vb2) are ports of the core, labelled on metal.
 
 RF straps
 ~~~~~~~~~
 
-Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet that runs straight down to the pin, and the collector bars go up to TopMetal2 above the pair. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 at its pin, and CE1's two plates sit mirrored on either side of the e1l pin with RE1 under the pin's strap.
+Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin, and Q1's continues on TopMetal2 to the e1 pin beside CE1. The collector bars go up to TopMetal2 above the pair. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 at its pin, and CE1's two plates sit mirrored on either side of the e1l pin with RE1 under the pin's strap.
 
 No extraction here gives the resistance or inductance of a strap between a core pin and its device, because the extractor puts each port's node on a device terminal. ``layout/lna_core.py`` therefore enters each strap, as it draws it, into ``lna/straps.py``: the resistance from the kit's sheet and via values at typical (SG13G2 Process Specification, sections 2.13 and 2.14), and the inductance as Grover's partial inductance of each bar, less the mutual term of an antiparallel partner (the e1 and e1l straps). ``make layout`` writes them to ``design/straps.spice``, which ``design/lna.spice`` places between the extracted core and the coils, and to the table below. ``.ci/run`` fails when either committed file differs from what ``make layout`` writes.
 
 .. include:: strap_table.rst
 
-The straps' placement in ``design/lna.spice`` is exact, with two exceptions. The gain step meets b1 and CDC meets c2 at the pin end of their straps in the drawing, but the extraction puts both on the device node, so the model places them on the device side of the b1 and c2 straps (9 pH and 19 pH). The base straps count the base sheet under the pair as a third of its length, since the base current enters it evenly, and count the feed's four layers in parallel. The return of a strap through the ground of the row is not counted, except between e1 and e1l.
+The straps' placement in ``design/lna.spice`` is exact, with two exceptions. The gain step meets b1 and CDC meets c2 at the pin end of their straps in the drawing, but the extraction puts both on the device node, so the model places them on the device side of the b1 and c2 straps (9 pH and 34 pH). The base straps count the base sheet under the pair as a third of its length, since the base current enters it evenly, and count the feed's four layers in parallel. Where a strap reaches plates at different distances (ret_b1, ret_e1, ret_vcc), it is counted to their mean distance, and the x strap counts CXg and CXv as one bar of double width over half the distance between their plates.
 
-The 4.5 mA emitter path, from Q1's emitters through the e1 and e1l straps to RE1 and its ground, adds about 0.3 ohm (0.14 ohm for e1, 0.14 ohm for e1l, and RE1's heads on a stack of their full width and on the bottom strip), which moves the stack current by about 0.7 %. The dc bench sees the e1 and e1l straps through ``design/straps.spice``.
+The 4.5 mA emitter path, from Q1's emitters through the e1 and e1l straps to RE1 and its ground, adds about 0.3 ohm (0.13 ohm for e1, 0.14 ohm for e1l, and RE1's heads on a stack of their full width and on the bottom strip), which moves the stack current by about 0.7 %. The dc bench sees the e1 and e1l straps through ``design/straps.spice``.
 
-Ground
-~~~~~~
+Ground and returns
+~~~~~~~~~~~~~~~~~~
 
-A strip of Metal1 to Metal3 with a substrate tie row runs under the pins along the whole bottom edge, and a ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under every capacitor whose bottom plate is ground and under CXv, from CE1 to CB2, under CB1 and under the supply bypass. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Every capacitor's guard ring stands on the bottom strip, and at each bypass return a strip of Metal2 to Metal5 joins the capacitor's bottom-plate feed to the plane. The returns of one loop share one strip: CB2 and CXg in Q2's base-emitter loop meet one Metal5 strip 17 um long, and CE1's two returns sit on either side of its pin, the left one beside Q1's emitter strap. The strips at CE1 and at CXg and CB2 continue on Metal3 to the bias block's ground rail.
+The core's ground is vss. A strip of Metal1 to Metal3 with a substrate tie row runs along the whole bottom edge under the pins, and it leaves the core at two vss pins, one at each end of the edge, each stacked up to TopMetal2. A ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under CB1, CE1, the CX column, CB2 and the supply bypass and meets the strip. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Three risers of Metal2 and Metal3 join the plane to the bias block's ground rail. Every capacitor's guard ring, every substrate tie, the rppd bulks, RE1's foot, the gain step's switch and the bias block return to vss.
 
-The extracted netlist has one ideal ground node, so none of these paths is simulated. Their partial inductance from the bar formula of ``lna/straps.py`` is about 2 pH for the strip shared by CB2 and CXg, 12 pH for the return of each CE1 plate, and 131 pH for the 227 um of plane (42.6 um wide) between CE1's and CXg's returns, which lies in series with T2's primary in Q1's collector loop. The stability near 50 GHz is sensitive to ground at X: a trial deck with 35 pH between the returns of CXg and CB2 and the rest of the ground, on the extracted core at ff_cold, took mu to 0.979 at 50 GHz in high gain and 0.967 at 47 GHz in low gain, against 1.005 and 1.003 without it, while the gain moved by 0.2 dB. That ground path is not covered by any row, and it is the main open risk of the drawn core.
+The bypass returns are nets of their own and touch no vss metal. Each runs on TopMetal1 over Metal5 (and Metal4 where it is free) to a TopMetal2 pin on the bottom edge, crossing over the bottom strip and the plane:
+
+.. list-table:: Bypass returns
+   :header-rows: 1
+
+   * - return
+     - plates
+     - path to the pin
+   * - ret_b1
+     - CB1a, CB1b
+     - a strip beside the plates at the left edge
+   * - ret_e1
+     - CE1a, CE1b
+     - a Metal3 and Metal4 bus under both plates, down beside the right plate
+   * - ret_x
+     - CXg, CB2
+     - a short Metal5 bridge between CXg and CB2, then over Q2 and down beside it
+   * - ret_vcc
+     - CVCCa to CVCCd
+     - a strip between the two columns of the supply bypass, straight down
+
+The supply enters at vccin on the right edge. xrfeed (rppd, w = 40 um, l = 1.2 um) joins it to the supply sheet over the bypass plates, and each of its heads is stacked to TopMetal2 over its full 40 um. The bias block's supply rail, CXv's bottom plate and cdv's bottom plate join the supply sheet, and it reaches the vcc pin, where Lc returns.
+
+The strap table gives each return from its plates to its pin and the ground strap vss from the strip to the two vss pins. The ground current enters the strip all along its length, so each half of the strip counts at a third of its length, and the two halves are in parallel. CB2 and CXg share a bridge of about 10 um, so Q2's base-emitter loop closes inside the core. Q1's input loop closes through ret_b1 and ret_e1 outside the core, and CXg's and CE1's returns meet only outside the core.
 
 .. image:: figures/layout.png
 
