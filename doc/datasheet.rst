@@ -353,7 +353,7 @@ Layout
 
 The core is drawn by ``layout/lna_core.py``, a klayout.db script that ``make layout`` runs into ``build/gds/lna_core.gds``. IHP's PCells are placed at explicit coordinates and wired by explicit boxes and via arrays. The core measures 492 by 248.8 um, an area of 122,410 um2 (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml --only drc,lvs``). It passes the kit's DRC and an LVS match. Density fill is not drawn, and antenna rules are not run.
 
-The RF devices sit along the bottom edge, grouped by the coil that each pin serves: CB1 at the left edge, the gain step, Q1, CE1 on either side of the e1l pin, then T2's group, with CXg on the bottom row and CXv above it at the x pin, Q2 beside CXg and CB2 above Q2, and then the output group, with CDC at the c2 pin and the supply bypass above it. The VB2 diodes sit above CB2. The bias block fills the region above the RF devices from x = 60 um, with the mirror reference and its emitter chain at its lower-left corner. The damped bypass of X sits at the upper right, above the supply bypass, and the supply feed xrfeed stands upright at the right edge, between the vccin pin and the supply sheet.
+The RF devices sit along the bottom edge, grouped by the coil that each pin serves: CB1 at the left edge, the gain step, Q1, CE1 on either side of the e1l pin, then T2's group, with CXg on the bottom row and CXv above it at the x pin, Q2 beside CXg and CB2 above Q2, and then the output group, with CDC at the c2 pin and the supply bypass above it. The VB2 diodes sit right above Q2, between Q2 and CB2 under the ret_x strap. The bias block fills the region above the RF devices from x = 60 um, with the mirror reference and its emitter chain at its lower-left corner. The damped bypass of X sits at the upper right, above the supply bypass, and the supply feed xrfeed stands upright at the right edge, between the vccin pin and the supply sheet.
 
 .. list-table:: Pins of the drawn core (label x along the bottom edge unless stated)
    :header-rows: 1

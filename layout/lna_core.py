@@ -330,13 +330,13 @@ def draw_plane():
     sheet("metal2", 268, 45.6, 315.2, 98.2)
     for x in (268, 309.2):
         box("metal2", x, 42.6, x + 6, 45.6)
-    sheet("metal2", 318.2, 42.6, 364.2, 70)
+    sheet("metal2", 318.2, 42.6, 364.2, 72.5)
     box("metal2", 315.2, 46, 318.2, 50)
     sheet("metal2", 366, 51.5, 456.4, 136.7)
     box("metal2", 385, 0, 406, 52)
 
     # the bias block's ground rail down to the plane
-    for x in (176, 240, 300):
+    for x in (176, 240, 292):
         riser(x, x + 6, 38, 108)
 
 
@@ -540,8 +540,8 @@ def draw_interstage():
 
     # CB2 above Q2; CXg's and CB2's bottom plates meet on a short Metal5 bridge beside the
     # column, which runs over Q2 to the ret_x pin
-    cb2 = rfcap(317, 29, 36, 30, mirror=True)
-    bridge = (cxg.minus[0], 21.5, cb2.minus[2], cxg.minus[3])
+    cb2 = rfcap(317, 32, 36, 30, mirror=True)
+    bridge = (cxg.minus[0], 21.5, cb2.minus[2], 45)
     for metal in ("metal4", "metal5"):
         box(metal, *bridge)
     vias("via4", bridge[0], 33, bridge[2], bridge[3])
@@ -566,24 +566,24 @@ def draw_interstage():
     # b2c: CB2's sheet to a narrow line down between CXg and the b2 pin
     bars = sheet("topmetal2", cb2.plate[0], cb2.plate[1], cb2.plate[2], cb2.plate[3])
     plate_cuts = vias_under("topvia2", cb2.via_area, bars)
-    box("topmetal2", 310.6, 36, cb2.plate[0] + 1, 44)
-    box("topmetal2", 310.6, 0, 313.6, 44)
+    box("topmetal2", 310.6, 38, cb2.plate[0] + 1, 46)
+    box("topmetal2", 310.6, 0, 313.6, 46)
     label("topmetal2", "b2c", 312.1, 1)
     b2c = strap("b2c", "CB2's plate to the b2c pin", 3)
     b2c.vias("topvia2", plate_cuts)
     b2c.bar("topmetal2", centre(cb2.plate)[0] - 312.1, 8)
-    b2c.bar("topmetal2", 40, 3)
+    b2c.bar("topmetal2", 42, 3)
 
     # base feed rb2 from VB2 above CB2
-    stack("metal2", "topmetal2", 345, 72, 353, 78)
-    box("topmetal2", 345, 68, 353, 78)
-    device("rppd", 345.5, 79.0, w="0.5u", l="1.85u", b=0)
-    box("metal1", 345.3, 76.6, 346.2, 79.0)
-    vias("via1", 345.3, 76.6, 346.2, 77.6)
-    box("metal1", 345.5, 80.85, 346.2, 81.6)
-    box("via1", 345.655, 81.04, 345.845, 81.23)
-    box("metal2", 320, 80.7, 346.2, 81.6)
-    label("metal2", "vb2", 321, 95)
+    stack("metal2", "topmetal2", 345, 75, 353, 81)
+    box("topmetal2", 345, 71, 353, 81)
+    device("rppd", 345.5, 82.0, w="0.5u", l="1.85u", b=0)
+    box("metal1", 345.3, 79.6, 346.2, 82.0)
+    vias("via1", 345.3, 79.6, 346.2, 80.6)
+    box("metal1", 345.5, 83.85, 346.2, 84.6)
+    box("via1", 345.655, 84.04, 345.845, 84.23)
+    box("metal2", 345.3, 83.8, 346.2, 94)
+    vias("via2", 345.3, 92, 346.2, 94)
 
 
 def draw_stage2():
@@ -604,9 +604,16 @@ def draw_stage2():
     e2.bar("topmetal1", q2["middle"][1] - 2, emitter[2] - emitter[0])
     e2.vias("topvia2", pin_cuts)
 
-    # VB2 diodes above CB2, and the divider's bottom resistor
-    with frame(db.DCplxTrans(1, 0, False, -89, 48.5)):
+    # VB2 diodes right above Q2, under the ret_x channel, with the divider's bottom resistor;
+    # vb2 leaves on Metal3 through the CX column to the bias block
+    with frame(db.DCplxTrans(1, 0, False, -85, -12.4)):
         draw_vb2_diodes()
+    box("metal3", 304, 25.1, 326, 26.6)
+    box("metal3", 304, 25.1, 306, 94)
+    box("metal3", 304, 92, 351, 94)
+    vias("via2", 349, 92, 351, 94)
+    box("metal2", 349, 92, 351, 101)
+    label("metal3", "vb2", 305, 60)
 
     # c2 over the ret_x and vcc pins to its own pin, where CDC's plate joins it
     collector = q2["collector"]
@@ -690,8 +697,9 @@ def draw_vb2_diodes():
         box("metal1", x - 1.6, 35.74, x - 0.9, 35.98)
         box("metal1", x - 1.6, 38.01, x - 0.9, 38.25)
         box("metal1", x - 1.6, 35.74, x - 1.3, 39.6)
-    box("metal2", 409, 32.2, 411, 51.5)
-    box("metal2", 409, 50.0, 440, 52.0)
+    box("metal2", 409, 37.5, 411, 39.0)
+    box("metal3", 409, 37.5, 411, 39.0)
+    vias("via2", 409, 37.5, 411, 39.0)
     box("metal1", 410.2, 38.01, 413.1, 38.25)
     box("metal1", 410.2, 37.8, 410.8, 38.45)
     box("via1", 410.405, 38.035, 410.595, 38.225)
@@ -711,7 +719,7 @@ def draw_vb2_diodes():
     vias("via1", 430, 42.35, 442, 43.25)
     vias("via2", 430, 42.35, 442, 43.25)
     box("metal2", 430, 42.3, 445, 43.3)
-    vias("via2", 397.5, 41.5, 401, 43.3)
+    vias("via2", 397.5, 41.5, 400, 43.3)
 
 
 def draw_damped():
