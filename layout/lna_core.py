@@ -290,6 +290,7 @@ def add_cuts(record, cuts):
 
 RIGHT = 492
 TOP = 248.8
+SUPPLY = 43.4  # foot of the supply bypass block
 ORDER = ["b1c", "b1", "e1", "e1l", "c1", "x", "b2c", "b2", "e2", "c2", "rfout", "vcc",
          "ret_b1", "ret_e1", "ret_x", "ret_vcc", "vss"]
 
@@ -332,8 +333,8 @@ def draw_plane():
         box("metal2", x, 42.6, x + 6, 45.6)
     sheet("metal2", 318.2, 42.6, 364.2, 72.5)
     box("metal2", 315.2, 46, 318.2, 50)
-    sheet("metal2", 366, 51.5, 456.4, 136.7)
-    box("metal2", 385, 0, 406, 52)
+    sheet("metal2", 366, SUPPLY - 0.5, 456.4, SUPPLY + 84.7)
+    box("metal2", 385, 0, 406, SUPPLY + 4)
 
     # the bias block's ground rail down to the plane
     for x in (176, 240, 292):
@@ -641,18 +642,18 @@ def draw_output():
     rfout.bar("topmetal2", 14, 5.5)
 
     # supply: pin on TopMetal1 under c2's strap, up to a sheet over the four bypass plates
-    box("topmetal1", 387, 0, 395, 48)
+    box("topmetal1", 387, 0, 395, SUPPLY + 4.3)
     pin_cuts = topvias(387, 0, 395, 4)
-    box("topmetal2", 387, 44, 395, 52)
-    sheet_cuts = vias("topvia2", 387, 44, 395, 48)
+    sheet_cuts = vias("topvia2", 387, SUPPLY + 0.3, 395, SUPPLY + 4.3)
     label("topmetal2", "vcc", 391, 1)
-    caps = [rfcap(366, 52), rfcap(366, 95.5), rfcap(415.2, 52, mirror=True), rfcap(415.2, 95.5, mirror=True)]
-    bars = sheet("topmetal2", 366, 52, 456.4, 141.3)
+    caps = [rfcap(366, SUPPLY), rfcap(366, SUPPLY + 43.5),
+            rfcap(415.2, SUPPLY, mirror=True), rfcap(415.2, SUPPLY + 43.5, mirror=True)]
+    bars = sheet("topmetal2", 366, SUPPLY, 456.4, SUPPLY + 89.3)
     for cap in caps:
         vias_under("topvia2", cap.via_area, bars)
     vcc = strap("vcc", "vcc pin to the supply bypass", 12)
     vcc.vias("topvia2", pin_cuts)
-    vcc.bar("topmetal1", 44, 8)
+    vcc.bar("topmetal1", SUPPLY + 0.3, 8)
     vcc.vias("topvia2", sheet_cuts)
     vcc.bar("topmetal2", 26, 40)
 
@@ -670,8 +671,8 @@ def draw_output():
     ret_vcc.vias("topvia2", pad_cuts)
 
     # cdg's bottom plate down to the plane at the right of the bypass columns
-    box("metal2", 454, 130, 466, 136.7)
-    box("metal2", 458, 130, 466, 192)
+    box("metal2", 454, SUPPLY + 78.6, 466, SUPPLY + 84.7)
+    box("metal2", 458, SUPPLY + 78.6, 466, 192)
     stack("metal2", "metal5", 458, 186, 466, 192)
 
     # supply feed: vccin on the right edge, through xrfeed to the supply sheet
@@ -729,10 +730,10 @@ def draw_damped():
     device("cmim", 429, 188.2, w="60u", l="60u")
 
     # cdv's bottom plate from the supply sheet, and from the bias block's supply rail
-    box("metal5", 410.4, 137.5, 426.4, 188.2)
-    box("topmetal1", 410.4, 137.5, 426.4, 141.3)
-    vias("topvia1", 410.4, 137.5, 426.4, 141.3)
-    vias("topvia2", 410.4, 137.5, 426.4, 141.3)
+    box("metal5", 410.4, SUPPLY + 85.5, 426.4, 188.2)
+    box("topmetal1", 410.4, SUPPLY + 85.5, 426.4, SUPPLY + 89.3)
+    vias("topvia1", 410.4, SUPPLY + 85.5, 426.4, SUPPLY + 89.3)
+    vias("topvia2", 410.4, SUPPLY + 85.5, 426.4, SUPPLY + 89.3)
     box("metal3", 355, 232, 368, 240)
     stack("metal3", "metal5", 360, 232, 368, 240)
 
