@@ -16,7 +16,8 @@ vvcc vcc 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 2u 0 2.1u {vddl})
 
 * reference current: present during the ramp, removed at 3 us, back at 5 us
-iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 5u 0 5.01u {iref_ua*1u})
+* edges of 200 ns: a 10 ns return stopped the run on a time step too small at steps of 3 or 4 ns
+iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.2u 0 5u 0 5.2u {iref_ua*1u})
 
 * EN: high at 3.5 us, low at 7 us, high at 10 us (t_on edge), low at 15 us
 ven en0 0 pwl(0 0 3.5u 0 3.50005u {vddl} 7u {vddl} 7.00005u 0
@@ -40,9 +41,7 @@ save v(xdut.ca) v(xdut.rb)
 save v(xdut.cb) v(xdut.vb1)
 save v(xdut.vb2) v(xdut.vd) v(xdut.vm)
 save @r.xdut.xinput.xle.rdc[i]
-* steps of at most 1 ns: with 3 or 4 ns the run stopped on a time step too small as IREF
-* returns, at a crossing and under the planted divider fault
-tran 0.5n 16u 0 1n
+tran 2n 16u 0 10n
 write dc.raw
 
 * disabled supply current; a failed measure leaves the sentinel and stops the run

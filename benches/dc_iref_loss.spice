@@ -16,7 +16,8 @@ vvcc vcc 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 100n {vddl})
 
 * reference current lost from 3 us to 3.3 us
-iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 3.3u 0 3.31u {iref_ua*1u})
+* the loss stays abrupt, and the return takes 200 ns as in the dc bench
+iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 3.3u 0 3.5u {iref_ua*1u})
 
 * EN: high at 1 us, low at 5 us
 ven en0 0 pwl(0 0 1u 0 1.00005u {vddl} 5u {vddl} 5.00005u 0)
@@ -35,8 +36,7 @@ save v(xdut.cr) v(xdut.er)
 save v(xdut.ca) v(xdut.rb)
 save v(xdut.cb) v(xdut.vb1)
 save v(xdut.vb2) v(xdut.vd) v(xdut.vm)
-* steps of at most 1 ns, as in the dc bench
-tran 0.5n 6u 0 1n
+tran 2n 6u 0 10n
 write dc_iref_loss.raw
 .endc
 .end
