@@ -16,8 +16,18 @@ vvcc vcc 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 2u 0 2.1u {vddl})
 
 * reference current: present during the ramp, removed at 3 us, back at 5 us
-* edges of 200 ns: a 10 ns return stopped the run on a time step too small at steps of 3 or 4 ns
-iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.2u 0 5u 0 5.2u {iref_ua*1u})
+iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 5u 0 5.01u {iref_ua*1u})
+
+* breakpoints every 2 ns for 100 ns after IREF returns, where steps of 3 or 4 ns stopped the
+* run on a time step too small; the rest of the run takes steps of up to 10 ns
+vgrid grid 0 pwl(5u 0 5.002u 0 5.004u 0 5.006u 0 5.008u 0 5.01u 0 5.012u 0 5.014u 0
++ 5.016u 0 5.018u 0 5.02u 0 5.022u 0 5.024u 0 5.026u 0 5.028u 0 5.03u 0
++ 5.032u 0 5.034u 0 5.036u 0 5.038u 0 5.04u 0 5.042u 0 5.044u 0 5.046u 0
++ 5.048u 0 5.05u 0 5.052u 0 5.054u 0 5.056u 0 5.058u 0 5.06u 0 5.062u 0
++ 5.064u 0 5.066u 0 5.068u 0 5.07u 0 5.072u 0 5.074u 0 5.076u 0 5.078u 0
++ 5.08u 0 5.082u 0 5.084u 0 5.086u 0 5.088u 0 5.09u 0 5.092u 0 5.094u 0
++ 5.096u 0 5.098u 0 5.1u 0)
+rgrid grid 0 1k
 
 * EN: high at 3.5 us, low at 7 us, high at 10 us (t_on edge), low at 15 us
 ven en0 0 pwl(0 0 3.5u 0 3.50005u {vddl} 7u {vddl} 7.00005u 0

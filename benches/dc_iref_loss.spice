@@ -16,8 +16,17 @@ vvcc vcc 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 100n {vddl})
 
 * reference current lost from 3 us to 3.3 us
-* the loss stays abrupt, and the return takes 200 ns as in the dc bench
-iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 3.3u 0 3.5u {iref_ua*1u})
+iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 3.3u 0 3.31u {iref_ua*1u})
+
+* breakpoints every 2 ns for 100 ns after IREF returns, as in the dc bench
+vgrid grid 0 pwl(3.3u 0 3.302u 0 3.304u 0 3.306u 0 3.308u 0 3.31u 0 3.312u 0 3.314u 0
++ 3.316u 0 3.318u 0 3.32u 0 3.322u 0 3.324u 0 3.326u 0 3.328u 0 3.33u 0
++ 3.332u 0 3.334u 0 3.336u 0 3.338u 0 3.34u 0 3.342u 0 3.344u 0 3.346u 0
++ 3.348u 0 3.35u 0 3.352u 0 3.354u 0 3.356u 0 3.358u 0 3.36u 0 3.362u 0
++ 3.364u 0 3.366u 0 3.368u 0 3.37u 0 3.372u 0 3.374u 0 3.376u 0 3.378u 0
++ 3.38u 0 3.382u 0 3.384u 0 3.386u 0 3.388u 0 3.39u 0 3.392u 0 3.394u 0
++ 3.396u 0 3.398u 0 3.4u 0)
+rgrid grid 0 1k
 
 * EN: high at 1 us, low at 5 us
 ven en0 0 pwl(0 0 1u 0 1.00005u {vddl} 5u {vddl} 5.00005u 0)
