@@ -61,7 +61,7 @@ The project adds rows of its own in `signoff/lna.toml`. vce_iref_loss (`dc_iref_
 
 The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 14.87 dB at ss_hot) give SIGNOFF PASS. The core measures 553 by 203.8 um, 112,701 um² (`lna_core.area_um2` of that run).
 
-That clean-clone run of `.ci/run` took 1851 s of wall time and 12170 s of user CPU time (202.8 CPU-minutes) on 8 cores: 1574 s for `signoff/lna.toml`, 32 s for `signoff/lna_core.toml` and 226 s for `signoff/lna_rc.toml`. That misses the aim of 30 minutes and 160 CPU-minutes. The tone bench was cut to 3 ns and the model's staircases to 7 periods a level, but the dc benches, which run 45 times in CI (30 of them mismatch samples), need steps of at most 1 ns: at 3 and 4 ns they stopped on a time step too small as IREF returns at some corners, and those runs are recorded in the design failures. A run with 4 ns steps had taken 1378 s and 140.6 CPU-minutes.
+That clean-clone run of `.ci/run` took 1851 s of wall time and 12170 s of user CPU time (202.8 CPU-minutes) on 8 cores: 1574 s for `signoff/lna.toml`, 32 s for `signoff/lna_core.toml` and 226 s for `signoff/lna_rc.toml`. That misses the aim of 30 minutes and 160 CPU-minutes. The tone bench was cut to 3 ns and the model's staircases to 7 periods a level. The dc benches, which run 45 times in CI (30 of them mismatch samples), had steps of at most 1 ns in that run, because at 3 and 4 ns they stopped on a time step too small as IREF returns. They now hold a breakpoint every 2 ns for 100 ns after IREF returns and take steps of up to 10 ns elsewhere (see the design failures), which cuts a dc run from 106 to 159 s of user CPU time to 32 to 48 s. CI has not been timed again with them.
 
 The figures at each corner, the RF straps, the ground and its estimates, the floorplan with the coils' outlines, and the bench figures that no row judges are in the datasheet. The crossings of the specification's ranges (`make crossings`, run on this design) are all met.
 
