@@ -95,7 +95,7 @@ Measurement conventions
 
 S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles. Input power is the power available from the 50 ohm source, and the input 1 dB compression point is the available input power at which the gain has fallen 1 dB below its value at -40 dBm.
 
-Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 100 ns after IREF returns, where steps of 3 and 4 ns stopped the run (see the design failures). Against steps of at most 1 ns, dc.vce_max_v reads at most 1.0 mV higher and dc.t_on_ns moves by at most 0.17 ns.
+Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 100 ns after IREF returns, where steps of 3 and 4 ns stopped the run (see the design failures). Against steps of at most 1 ns, dc.vce_max_v moves by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns.
 
 Operating conditions and limits of use
 --------------------------------------

@@ -186,6 +186,6 @@ With steps of at most 1 ns the dc bench took 106 to 159 s of user CPU time a run
 
 IREF's edges were then slowed to 200 ns in both benches. The dc bench ran through at tt_hot_2v4 with steps of 4, 10 and 20 ns, but under the planted fault x_divider_to_vcc at ff_hot it stopped again in x167 at 5.012 us, with IREF at 6 uA, so the fault could not be judged. The slow return also raised dc.vce_max_v at ff_hot from 1.457 to 1.467 V, because the large helper (xdut.cb to xdut.vb1) reached 1.467 V at 5.028 us while IREF crept back, against 1.19 V with the 10 ns edge. The slow edges were dropped.
 
-IREF's edges are back at 10 ns. Each bench holds a breakpoint every 2 ns for the 100 ns after IREF returns, from a zero-volt PWL source into 1 kohm, which keeps the steps there below 1 ns, and takes steps of up to 10 ns elsewhere. The same grid over the first 60 ns of the loss in dc_iref_loss was not kept. Each breakpoint restarts the integration at first order, which damps the vce peak that follows the loss, and dc_iref_loss.vce_max_v read 6.8 mV low at tt.
+IREF's edges are back at 10 ns. Each bench holds a breakpoint every 2 ns for the 100 ns after IREF returns, from a zero-volt PWL source into 1 kohm, which holds the steps there to about 1 ns as before, and takes steps of up to 10 ns elsewhere. The same grid over the first 60 ns of the loss in dc_iref_loss was not kept. Each breakpoint restarts the integration at first order, which damps the vce peak that follows the loss, and dc_iref_loss.vce_max_v read 6.8 mV low at tt.
 
-Every run then went through: the five corners, the six crossings, the fault at the five corners (vce_max_v from 2.38 to 2.59 V) and 30 mismatch samples at tt, whose highest vce_max_v of 1.385 V compares with 1.384 V in the last CI run. Against the 1 ns runs at the five corners, at tt_hot_2v4, under the fault at ss_hot and ff_hot and in three samples at tt, dc.vce_max_v reads 0.4 to 1.0 mV higher and t_on_ns moves by 0.17 ns at most. pdc_mw, vx_v, istack_ma and idis_ua agree to 0.001 %, apart from the fault's idis_ua (0.66 uA at ss_hot and 1.62 uA at ff_hot), which moves by 0.07 % at most. dc_iref_loss.vce_max_v moves by -2.6 to +1.4 mV. A dc run now takes 32 to 48 s of user CPU time, and a dc_iref_loss run 22 to 28 s instead of 48 to 70 s.
+Every run then went through: the five corners, the six crossings, the fault at the five corners (vce_max_v from 2.38 to 2.59 V) and 30 mismatch samples at tt, whose highest vce_max_v of 1.385 V compares with 1.384 V in the last CI run. Against the 1 ns runs at the five corners, at tt_hot_2v4, under the fault at ss_hot and ff_hot and in three samples at tt, dc.vce_max_v moves by -0.05 to +1.0 mV and t_on_ns moves by 0.17 ns at most. pdc_mw, vx_v, istack_ma and idis_ua agree to 0.001 %, apart from the fault's idis_ua (0.66 uA at ss_hot and 1.62 uA at ff_hot), which moves by 0.07 % at most. dc_iref_loss.vce_max_v moves by -2.6 to +1.4 mV. A dc run now takes 32 to 48 s of user CPU time, and a dc_iref_loss run 22 to 28 s instead of 48 to 70 s.
