@@ -364,7 +364,7 @@ The RF devices sit along the bottom edge, grouped by the coil that each pin serv
      - coil
    * - vss
      - TopMetal2
-     - 3.25 and 488
+     - 3.25, 22.7, 57.75, 127.85, 237.5, 376.25, 436, 473.25 and 488
      -
    * - ret_b1
      - TopMetal2
@@ -380,11 +380,11 @@ The RF devices sit along the bottom edge, grouped by the coil that each pin serv
      - T1
    * - e1
      - TopMetal2
-     - 168
+     - 159
      - Le
    * - e1l
      - TopMetal2
-     - 213.2
+     - 208.5
      - Le
    * - ret_e1
      - TopMetal2
@@ -443,7 +443,7 @@ The RF devices sit along the bottom edge, grouped by the coil that each pin serv
      - 160, 190 and 220 on the top edge
      -
 
-Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. The pins of T1 span 48 um, those of Le 45.2 um, those of T2 69 um and those of Lc 10 um. The returns and the vss pins lie outside every coil's span. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
+Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. The pins of T1 span 48 um, those of Le 49.5 um, those of T2 69 um and those of Lc 10 um. The returns and the vss pins lie outside every coil's span. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
 
 .. image:: figures/floorplan.png
 
@@ -456,7 +456,7 @@ Q1's two halves sit side by side in one orientation, as do Q2's. The reference H
 RF straps
 ~~~~~~~~~
 
-Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin, and Q1's continues on TopMetal2 to the e1 pin beside CE1. The collector bars go up to TopMetal2 above the pair. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 at its pin, and CE1's two plates sit mirrored on either side of the e1l pin with RE1 under the pin's strap.
+Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin. Q1's sheet meets a TopMetal2 pad of its full width at the bottom edge, and the e1 pin sits at the pad's right end, which keeps Le's pins within 50 um. The collector bars go up to TopMetal2 above the pair. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 at its pin, and CE1's two plates sit mirrored on either side of the e1l pin with RE1 under the pin's strap.
 
 No extraction here gives the resistance or inductance of a strap between a core pin and its device, because the extractor puts each port's node on a device terminal. ``layout/lna_core.py`` therefore enters each strap, as it draws it, into ``lna/straps.py``: the resistance from the kit's sheet and via values at typical (SG13G2 Process Specification, sections 2.13 and 2.14), and the inductance as Grover's partial inductance of each bar, less the mutual term of an antiparallel partner (the e1 and e1l straps). ``make layout`` writes them to ``design/straps.spice``, which ``design/lna.spice`` places between the extracted core and the coils, and to the table below. ``.ci/run`` fails when either committed file differs from what ``make layout`` writes.
 
@@ -469,7 +469,7 @@ The 4.5 mA emitter path, from Q1's emitters through the e1 and e1l straps to RE1
 Ground and returns
 ~~~~~~~~~~~~~~~~~~
 
-The core's ground is vss. A strip of Metal1 to Metal3 with a substrate tie row runs along the whole bottom edge under the pins, and it leaves the core at two vss pins, one at each end of the edge, each stacked up to TopMetal2. A ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under CB1, CE1, the CX column, CB2 and the supply bypass and meets the strip. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Three risers of Metal2 and Metal3 join the plane to the bias block's ground rail. Every capacitor's guard ring, every substrate tie, the rppd bulks, RE1's foot, the gain step's switch and the bias block return to vss.
+The core's ground is vss. A strip of Metal1 to Metal3 with a substrate tie row runs along the whole bottom edge under the pins, and it leaves the core at nine vss pins, one at each end of the edge and the others in the gaps between the coil groups, each stacked up to TopMetal2. A ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under CB1, CE1, the CX column, CB2 and the supply bypass and meets the strip. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Three risers of Metal2 and Metal3 join the plane to the bias block's ground rail. Every capacitor's guard ring, every substrate tie, the rppd bulks, RE1's foot, the gain step's switch and the bias block return to vss.
 
 The bypass returns are nets of their own and touch no vss metal. Each runs on TopMetal1 over Metal5 (and Metal4 where it is free) to a TopMetal2 pin on the bottom edge, crossing over the bottom strip and the plane:
 
@@ -494,7 +494,7 @@ The bypass returns are nets of their own and touch no vss metal. Each runs on To
 
 The supply enters at vccin on the right edge. xrfeed (rppd, w = 40 um, l = 1.2 um) joins it to the supply sheet over the bypass plates, and each of its heads is stacked to TopMetal2 over its full 40 um. The bias block's supply rail, CXv's bottom plate and cdv's bottom plate join the supply sheet, and it reaches the vcc pin, where Lc returns.
 
-The strap table gives each return from its plates to its pin and the ground strap vss from the strip to the two vss pins. The ground current enters the strip all along its length, so each half of the strip counts at a third of its length, and the two halves are in parallel. CB2 and CXg share a bridge of about 10 um, so Q2's base-emitter loop closes inside the core. Q1's input loop closes through ret_b1 and ret_e1 outside the core, and CXg's and CE1's returns meet only outside the core.
+The strap table gives each return from its plates to its pin and the ground strap vss from the strip to the vss pins. The ground current enters the strip all along its length and leaves at the nearest pin. The vss strap counts only the longest stretch between two pins (139 um, between 237.5 and 376.25), each half at a third of its length with the two halves in parallel, and leaves out the shorter stretches in parallel with it. CB2 and CXg share a bridge of about 10 um, so Q2's base-emitter loop closes inside the core. Q1's input loop closes through ret_b1 and ret_e1 outside the core, and CXg's and CE1's returns meet only outside the core.
 
 .. image:: figures/layout.png
 

@@ -305,17 +305,23 @@ def draw_ground():
     vias("via2", 0, 0, RIGHT, 2.8)
     ptap(1, 0.9, RIGHT - 2)
 
-    # vss pins at both ends, stacked up to TopMetal2
+    # vss pins at both ends and in the gaps between the coil groups, stacked up to TopMetal2
+    pads = ((0.5, 6.0, 7.0), (9.4, 36.0, 6.0), (50.0, 65.5, 6.0), (126.0, 129.7, 3.3),
+            (222.0, 253.0, 6.0), (368.0, 384.5, 6.0), (418.0, 454.0, 6.0), (465.0, 481.5, 6.0),
+            (RIGHT - 8.0, RIGHT, 20.0))
     cuts = {}
-    for x1, x2, height in ((0.5, 6.0, 7.0), (RIGHT - 8.0, RIGHT, 20.0)):
+    for x1, x2, height in pads:
         for via, count in stack("metal3", "topmetal2", x1, 0, x2, height):
             cuts[via] = cuts.get(via, 0) + count
         label("topmetal2", "vss", (x1 + x2) / 2, 1)
 
-    # The ground current enters the strip all along its length, so each half counts at a
-    # third of its length, and the two halves are in parallel.
-    vss = strap("vss", "the bottom strip to the vss pins at both ends, in parallel", 12)
-    vss.bar("metal1", RIGHT / 6, 2 * 2.8, layers=3)
+    # The ground current enters the strip all along its length and leaves at the nearest pin.
+    # Only the longest stretch between two pins is counted, each half at a third of its length
+    # and the two halves in parallel; the shorter stretches in parallel with it are left out.
+    pins = sorted((x1 + x2) / 2 for x1, x2, _ in pads)
+    longest = max(right - left for left, right in zip(pins, pins[1:]))
+    vss = strap("vss", "the bottom strip to its nine vss pins, over the longest stretch between two", 12)
+    vss.bar("metal1", longest / 6, 2 * 2.8, layers=3)
     for via, count in cuts.items():
         vss.vias(via, count)
 
@@ -414,22 +420,22 @@ def draw_input():
     label("topmetal2", "b1", 120, 1)
     b1.bar("topmetal2", 5, 8)
 
-    # e1: the emitter sheet down to TopMetal2, which runs on to the pin beside CE1
+    # e1: the emitter sheet down to TopMetal2, pin at its right end to keep Le's pins close
     emitter = q1["emitter"]
-    pin_cuts = vias("topvia2", emitter[0], 0, emitter[2], 12)
-    box("topmetal2", emitter[0], 0, 172, 12)
-    label("topmetal2", "e1", 168, 1)
+    pin_cuts = vias("topvia2", emitter[0], 0, emitter[2], 13.6)
+    box("topmetal2", emitter[0], 0, emitter[2], 13.6)
+    label("topmetal2", "e1", 159, 1)
     e1 = strap("e1", "Q1's emitters to the e1 pin", 12)
     add_cuts(e1, q1["cuts"]["emitter"])
     e1.bar("topmetal1", q1["middle"][1] - 2, emitter[2] - emitter[0])
     e1.vias("topvia2", pin_cuts)
-    e1.bar("topmetal2", 168 - q1["middle"][0], 12)
+    e1.bar("topmetal2", 159 - q1["middle"][0], 13.6)
 
     # CE1: two plates symmetric beside the e1l pin
     left, right = rfcap(166, 3, mirror=True), rfcap(219.2, 3)
     box("topmetal1", 207.2, 0, 219.2, left.plus[3])
     e1l_cuts = topvias(208, 0, 218.4, 4)
-    label("topmetal2", "e1l", 213.2, 1)
+    label("topmetal2", "e1l", 208.5, 1)
 
     # CE1's returns meet on a Metal3 and Metal4 bus under both plates, which drops to the
     # ret_e1 pin beside the right plate
