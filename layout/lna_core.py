@@ -558,7 +558,9 @@ def draw_interstage():
         box(metal, 353.5, 0, 365.5, channel[3])
     vias("via4", *channel)
     vias("via4", 353.5, 3.2, 365.5, channel[1])
-    box("topmetal1", 311, 22.2, 365.5, channel[3])
+    # the TopMetal1 strip runs on up over CB2's guard ring, to just below its top plate
+    strip_top = cb2.plate[1] - 1.7
+    box("topmetal1", 311, 22.2, 365.5, strip_top)
     box("topmetal1", 353.5, 0, 365.5, channel[3])
     leg_cuts = vias("topvia1", 311, 22.2, 365.5, channel[3])
     leg_cuts += vias("topvia1", 353.5, 0, 365.5, 22.2)
@@ -566,7 +568,7 @@ def draw_interstage():
     label("topmetal2", "ret_x", 359.5, 1)
     ret_x = strap("ret_x", "bridge of CXg and CB2 over Q2 to the ret_x pin", 12)
     ret_x.vias("topvia1", leg_cuts)
-    ret_x.bar("topmetal1", 359.5 - centre(cxg.minus)[0], channel[3] - 22.2)
+    ret_x.bar("topmetal1", 359.5 - centre(cxg.minus)[0], strip_top - 22.2)
     ret_x.bar("topmetal1", centre(channel)[1], 12)
     ret_x.vias("topvia2", pad_cuts)
 
