@@ -123,11 +123,17 @@ class Cap:
     """A placed cap_rfcmim: its guard ring's box, plate, PLUS feed (TopMetal1) and MINUS feed
     (Metal5)."""
 
-    def __init__(self, x, y, size, feed, mirror):
+    def __init__(self, x, y, size, feed, mirror, turned=False):
         self.guard = (x, y, x + size + 11.2, y + size + 11.2)
         ox, oy = x + 5.6, y + 5.6
         self.plate = (ox, oy, ox + size, oy + size)
         self.via_area = (ox + 1.5, oy + 1.5, ox + size - 1.5, oy + size - 1.5)
+        if turned:
+            middle = ox + size / 2
+            low, high = middle - feed / 2, middle + feed / 2
+            self.plus = (low, oy + size - 0.36, high, y + size + 11.2)
+            self.minus = (low, y, high, oy - 0.6)
+            return
         middle = oy + size / 2
         low, high = middle - feed / 2, middle + feed / 2
         left = (x, low, x + 5.96, high)
@@ -140,15 +146,18 @@ class Cap:
             self.minus = right
 
 
-def rfcap(x, y, size=30, feed=20, mirror=False):
+def rfcap(x, y, size=30, feed=20, mirror=False, turned=False):
     """A cap_rfcmim whose guard ring has its lower-left corner at (x, y). The PLUS feed points
-    to -x and the MINUS feed to +x, or the other way round when mirrored."""
+    to -x and the MINUS feed to +x, or the other way round when mirrored. A turned cap has its
+    MINUS feed pointing down and its PLUS feed up."""
     parameters = {"w": f"{size}u", "l": f"{size}u", "wfeed": f"{feed}u"}
-    if mirror:
+    if turned:
+        device("rfcmim", x + 5.6, y + 5.6 + size, rotation=270, **parameters)
+    elif mirror:
         device("rfcmim", x + 5.6 + size, y + 5.6, rotation=180, mirror=True, **parameters)
     else:
         device("rfcmim", x + 5.6, y + 5.6, **parameters)
-    return Cap(x, y, size, feed, mirror)
+    return Cap(x, y, size, feed, mirror, turned)
 
 
 def sheet(name, x1, y1, x2, y2, widest=26, slit=3, ends=6):
@@ -307,7 +316,7 @@ def draw_ground():
 
     # vss pins at both ends and in the gaps between the coil groups, stacked up to TopMetal2
     pads = ((0.5, 6.0, 7.0), (9.4, 36.0, 6.0), (50.0, 65.5, 6.0), (126.0, 129.7, 3.3),
-            (222.0, 253.0, 6.0), (368.0, 384.5, 6.0), (418.0, 454.0, 6.0), (465.0, 481.5, 6.0),
+            (255.0, 263.0, 6.0), (368.0, 384.5, 6.0), (418.0, 454.0, 6.0), (465.0, 481.5, 6.0),
             (RIGHT - 8.0, RIGHT, 20.0))
     cuts = {}
     for x1, x2, height in pads:
@@ -330,10 +339,7 @@ def draw_plane():
     # Metal2 ground plane in slotted bars under the capacitors, none under CDC, the gain
     # step or the pairs, whose nodes there are not ground. It meets the bottom strip.
     sheet("metal2", 2, 0, 43.6, 91)
-    sheet("metal2", 165.8, 0, 207.5, 42.6)
-    sheet("metal2", 218.9, 0, 315.2, 42.6)
-    box("metal2", 207.5, 10.2, 218.9, 19.8)
-    box("metal2", 207.5, 22.8, 218.9, 42.6)
+    sheet("metal2", 177.5, 0, 315.2, 42.6)
     sheet("metal2", 268, 45.6, 315.2, 98.2)
     for x in (268, 309.2):
         box("metal2", x, 42.6, x + 6, 45.6)
@@ -420,68 +426,69 @@ def draw_input():
     label("topmetal2", "b1", 120, 1)
     b1.bar("topmetal2", 5, 8)
 
-    # e1: the emitter sheet down to TopMetal2, pin at its right end to keep Le's pins close
+    # e1: the emitter sheet straight down to TopMetal2, pin under the middle of Q1
     emitter = q1["emitter"]
     pin_cuts = vias("topvia2", emitter[0], 0, emitter[2], 13.6)
     box("topmetal2", emitter[0], 0, emitter[2], 13.6)
-    label("topmetal2", "e1", 159, 1)
+    label("topmetal2", "e1", q1["middle"][0], 1)
     e1 = strap("e1", "Q1's emitters to the e1 pin", 12)
     add_cuts(e1, q1["cuts"]["emitter"])
     e1.bar("topmetal1", q1["middle"][1] - 2, emitter[2] - emitter[0])
     e1.vias("topvia2", pin_cuts)
-    e1.bar("topmetal2", 159 - q1["middle"][0], 13.6)
 
-    # CE1: two plates symmetric beside the e1l pin
-    left, right = rfcap(166, 3, mirror=True), rfcap(219.2, 3)
-    box("topmetal1", 207.2, 0, 219.2, left.plus[3])
-    e1l_cuts = topvias(208, 0, 218.4, 4)
-    label("topmetal2", "e1l", 208.5, 1)
+    # RE1 under the e1l pin, in the reference chain's orientation. The 4.5 mA path adds
+    # about 0.3 ohm: the e1 and e1l straps and RE1's two heads, which land on a stack of their
+    # full width and on the bottom strip.
+    pin = (165, 176)
+    device("rppd", pin[0] + 0.5, 5, w="10u", l="1.2u", b=0)
+    box("metal1", pin[0] + 0.5, 2.5, pin[0] + 10.5, 4.87)
+    box("metal1", pin[0] + 0.5, 6.33, pin[0] + 10.5, 9.0)
+    stack("metal1", "topmetal1", pin[0] + 0.5, 6.5, pin[0] + 10.5, 9.0)
+    box("topmetal1", pin[0], 0, pin[1], 9.0)
 
-    # CE1's returns meet on a Metal3 and Metal4 bus under both plates, which drops to the
-    # ret_e1 pin beside the right plate
-    box("metal5", 162.2, left.minus[1], left.minus[2], left.minus[3])
-    box("metal5", right.minus[0], right.minus[1], 264.3, right.minus[3])
-    bus = (162.2, 10.6, 264.3, 36.6)
-    for metal in ("metal3", "metal4"):
-        box(metal, *bus)
-    vias("via3", *bus)
-    vias("via4", 162.2, left.minus[1], left.minus[2], left.minus[3])
-    vias("via4", 256.1, bus[1], 264.3, bus[3])
-    for metal in ("metal4", "metal5", "topmetal1"):
-        box(metal, 256.1, 0, 264.3, bus[3])
-    vias("via4", 256.1, 3.2, 264.3, bus[1])
-    leg_cuts = vias("topvia1", 256.1, 0, 264.3, right.minus[3])
-    pad_cuts = topvias(256.5, 0, 264.3, 6)
-    label("topmetal2", "ret_e1", 260.4, 1)
-    ret_e1 = strap("ret_e1", "CE1's bottom plates to the ret_e1 pin; the far plate's share "
-                             "crosses the bus, counted at half its length", 12)
-    ret_e1.bar("metal3", (bus[2] - bus[0]) / 2, bus[3] - bus[1], layers=2)
+    # CE1: two plates turned so that each MINUS feed points down onto a ret_e1 pad of its
+    # own; e1l reaches the top plates on a TopMetal2 band over their lower part
+    plates = [rfcap(177.5, 3, turned=True), rfcap(221.7, 3, turned=True)]
+    band = (pin[0], 9.5, plates[1].plate[2], 23)
+    box("topmetal2", *band)
+    e1l_cuts = topvias(pin[0], 0, pin[1], 9.0)
+    box("topmetal2", pin[0], 0, pin[1], band[3])
+    label("topmetal2", "e1l", sum(pin) / 2, 1)
+    plate_cuts = sum(vias("topvia2", cap.via_area[0], band[1], cap.via_area[2], band[3]) for cap in plates)
+    e1l = strap("e1l", "e1l pin to CE1's top plates; the far plate's share crosses the gap "
+                       "between them, counted at half its length", 12)
+    e1l.vias("topvia2", e1l_cuts)
+    e1l.bar("topmetal2", plates[0].via_area[0] - sum(pin) / 2, band[3] - band[1])
+    e1l.bar("topmetal2", (plates[1].via_area[0] - plates[0].via_area[2]) / 2, band[3] - band[1])
+    e1l.vias("topvia2", plate_cuts)
+    e1.returns(q1["middle"][1] - 2, sum(pin) / 2 - q1["middle"][0])
+    e1l.returns(q1["middle"][1] - 2, sum(pin) / 2 - q1["middle"][0])
+
+    # each ret_e1 pad lies under its plate's MINUS feed, and a TopMetal1 strip joins them
+    for cap in plates:
+        x1, x2 = cap.minus[0], cap.minus[2]
+        box("metal5", x1, 0, x2, cap.minus[3])
+        box("topmetal1", x1, 0, x2, 7.0)
+        leg_cuts = vias("topvia1", x1, 0, x2, 7.0)
+        pad_cuts = topvias(x1, 0, x2, 6)
+        label("topmetal2", "ret_e1", (x1 + x2) / 2, 1)
+    box("topmetal1", plates[0].minus[0], 0, plates[1].minus[2], 7.0)
+    ret_e1 = strap("ret_e1", "CE1's bottom plates to the ret_e1 pads under them; the plates "
+                             "are in parallel and one is counted", 12)
     ret_e1.vias("topvia1", leg_cuts)
-    ret_e1.bar("topmetal1", centre(right.minus)[1], 8.2)
+    ret_e1.bar("metal5", centre(plates[1].minus)[1], plates[1].minus[2] - plates[1].minus[0])
     ret_e1.vias("topvia2", pad_cuts)
 
-    # RE1 under the e1l strap, in the reference chain's orientation. The 4.5 mA path adds
-    # about 0.3 ohm: the e1 and e1l straps (0.14 ohm each) and RE1's two heads, which land
-    # on a stack of their full width and on the bottom strip.
-    device("rppd", 208.2, 5, w="10u", l="1.2u", b=0)
-    box("metal1", 208.2, 2.5, 218.2, 4.87)
-    box("metal1", 208.2, 6.33, 218.2, 9.0)
-    stack("metal1", "topmetal1", 208.2, 6.5, 218.2, 9.0)
-    e1l = strap("e1l", "e1l pin to the feeds of CE1, RE1 at the pin", 12)
-    e1l.vias("topvia2", e1l_cuts)
-    e1l.bar("topmetal1", centre(left.plus)[1] - 2, 12)
-    e1.returns(q1["middle"][1] - 2, 213.2 - q1["middle"][0])
-    e1l.returns(q1["middle"][1] - 2, 213.2 - q1["middle"][0])
-
-    # c1: over CE1 on TopMetal2 to its pin at the left edge of CXg
+    # c1: a wide TopMetal2 band over CE1 to its pin at the left edge of CXg
     collector = q1["collector"]
-    box("topmetal2", collector[2], collector[1], 274.5, collector[3])
-    box("topmetal2", 266.5, 0, 274.5, collector[3])
+    c1_band = (collector[0], 26, 274.5, 50)
+    box("topmetal2", *c1_band)
+    box("topmetal2", 266.5, 0, 274.5, c1_band[3])
     label("topmetal2", "c1", 270.5, 1)
     c1 = strap("c1", "Q1's collector bars over CE1 to the c1 pin", 12)
     add_cuts(c1, q1["cuts"]["collector"])
-    c1.bar("topmetal2", 270.5 - q1["middle"][0], collector[3] - collector[1])
-    c1.bar("topmetal2", centre(collector)[1] - 2, 8)
+    c1.bar("topmetal2", 270.5 - q1["middle"][0], c1_band[3] - c1_band[1])
+    c1.bar("topmetal2", centre(c1_band)[1] - 2, 8)
 
 
 def draw_gain_step():
