@@ -353,7 +353,7 @@ Layout
 
 The core is drawn by ``layout/lna_core.py``, a klayout.db script that ``make layout`` runs into ``build/gds/lna_core.gds``. IHP's PCells are placed at explicit coordinates and wired by explicit boxes and via arrays. The core measures 492 by 248.8 um, an area of 122,410 um2 (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml --only drc,lvs``). It passes the kit's DRC and an LVS match. Density fill is not drawn, and antenna rules are not run.
 
-The RF devices sit along the bottom edge, grouped by the coil that each pin serves: CB1 at the left edge, the gain step, Q1 with the e1l pin at its right, CE1's two plates side by side right of e1l, then T2's group, with CXg on the bottom row and CXv above it at the x pin, Q2 beside CXg and CB2 above Q2, and then the output group, with CDC at the c2 pin and the supply bypass above it. The VB2 diodes sit right above Q2, between Q2 and CB2 under the ret_x strap. The bias block fills the region above the RF devices from x = 60 um, with the mirror reference and its emitter chain at its lower-left corner. The damped bypass of X sits at the upper right, above the supply bypass, and the supply feed xrfeed stands upright at the right edge, between the vccin pin and the supply sheet.
+The RF devices sit along the bottom edge, grouped by the coil that each pin serves: CB1's two plates on the bottom row at the left edge with the gain step above them, Q1 with the e1l pin at its right, CE1's two plates side by side right of e1l, then T2's group, with CXg on the bottom row and CXv above it at the x pin, Q2 beside CXg and CB2 above Q2, and then the output group, with CDC at the c2 pin and the supply bypass above it. The VB2 diodes sit right above Q2, between Q2 and CB2 under the ret_x strap. The bias block fills the region above the RF devices from x = 60 um, with the mirror reference and its emitter chain at its lower-left corner. The damped bypass of X sits at the upper right, above the supply bypass, and the supply feed xrfeed stands upright at the right edge, between the vccin pin and the supply sheet.
 
 .. list-table:: Pins of the drawn core (label x along the bottom edge unless stated)
    :header-rows: 1
@@ -364,15 +364,15 @@ The RF devices sit along the bottom edge, grouped by the coil that each pin serv
      - coil
    * - vss
      - TopMetal2
-     - 3.25, 22.7, 57.75, 127.85, 259, 376.25, 436, 473.25 and 488
+     - 3.25, 82.75, 127.85, 259, 376.25, 436, 473.25 and 488
      -
    * - ret_b1
      - TopMetal2
-     - 43.3
+     - 22.6 and 66.8
      -
    * - b1c
      - TopMetal2
-     - 72
+     - 93
      - T1
    * - b1
      - TopMetal2
@@ -436,14 +436,14 @@ The RF devices sit along the bottom edge, grouped by the coil that each pin serv
      -
    * - lowgain
      - Metal4
-     - left edge, y = 45.7
+     - left edge, y = 87.7
      -
    * - vddl, iref, en
      - Metal2
      - 160, 190 and 220 on the top edge
      -
 
-Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. The pins of T1 span 48 um, those of Le 23.9 um, those of T2 69 um and those of Lc 10 um. The returns and the vss pins lie outside every coil's span. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
+Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. The pins of T1 span 27 um, those of Le 23.9 um, those of T2 69 um and those of Lc 10 um. The returns and the vss pins lie outside every coil's span. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
 
 .. image:: figures/floorplan.png
 
@@ -456,20 +456,20 @@ Q1's two halves sit side by side in one orientation, as do Q2's. The reference H
 RF straps
 ~~~~~~~~~
 
-Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin. Q1's sheet meets a TopMetal2 pad of its full width at the bottom edge, with the e1 pin under the middle of the pair. The collector bars go up to TopMetal2 above the pair, and Q1's continues on a TopMetal2 band 24 um wide over CE1 to the c1 pin. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 at its pin, CE1's two plates are turned so that their MINUS feeds point down to the bottom edge. The e1l pin, with RE1 under it, reaches their top plates on a TopMetal2 band over the plates' lower part.
+Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin. Q1's sheet meets a TopMetal2 pad of its full width at the bottom edge, with the e1 pin under the middle of the pair. The collector bars go up to TopMetal2 above the pair, and Q1's continues on a TopMetal2 band 24 um wide over CE1 to the c1 pin. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 on a TopMetal1 riser that rises 42 um from the pin's stack. CB1's and CE1's plates are turned so that their MINUS feeds point down to the bottom edge. The b1c pin, and the e1l pin with RE1 under it, reach the top plates on a TopMetal2 band over the plates.
 
 No extraction here gives the resistance or inductance of a strap between a core pin and its device, because the extractor puts each port's node on a device terminal. ``layout/lna_core.py`` therefore enters each strap, as it draws it, into ``lna/straps.py``: the resistance from the kit's sheet and via values at typical (SG13G2 Process Specification, sections 2.13 and 2.14), and the inductance as Grover's partial inductance of each bar, less the mutual term of an antiparallel partner (the e1 and e1l straps). ``make layout`` writes them to ``design/straps.spice``, which ``design/lna.spice`` places between the extracted core and the coils, and to the table below. ``.ci/run`` fails when either committed file differs from what ``make layout`` writes.
 
 .. include:: strap_table.rst
 
-The straps' placement in ``design/lna.spice`` is exact, with two exceptions. The gain step meets b1 and CDC meets c2 at the pin end of their straps in the drawing, but the extraction puts both on the device node, so the model places them on the device side of the b1 and c2 straps (9 pH and 34 pH). The base straps count the base sheet under the pair as a third of its length, since the base current enters it evenly, and count the feed's four layers in parallel. Where a strap reaches plates at different distances (ret_b1, ret_vcc), it is counted to their mean distance. The e1l strap counts the crossing between CE1's plates at half its length. Each CE1 plate has a ret_e1 pad of its own, and only one of the two parallel paths is counted. The x strap counts CXg and CXv as one bar of double width over half the distance between their plates.
+The straps' placement in ``design/lna.spice`` is exact, with two exceptions. The gain step meets b1 near the pin end of its strap and CDC meets c2 at the pin end of its strap in the drawing, but the extraction puts both on the device node, so the model places them on the device side of the b1 and c2 straps (9 pH and 34 pH). The gain step's riser (42 um of TopMetal1, 8 um wide) is in series with the gain step alone and is not modelled. The base straps count the base sheet under the pair as a third of its length, since the base current enters it evenly, and count the feed's four layers in parallel. Where a strap reaches plates at different distances (ret_vcc), it is counted to their mean distance. The b1c and e1l straps count the crossing between their two plates at half its length. Each CB1 and CE1 plate has a return pad of its own, and only one of the two parallel paths is counted. The x strap counts CXg and CXv as one bar of double width over half the distance between their plates.
 
 The 4.5 mA emitter path, from Q1's emitters through the e1 and e1l straps to RE1 and its ground, adds about 0.3 ohm (0.11 ohm for e1, 0.08 ohm for e1l, and RE1's heads on a stack of their full width and on the bottom strip), which moves the stack current by about 0.7 %. The dc bench sees the e1 and e1l straps through ``design/straps.spice``.
 
 Ground and returns
 ~~~~~~~~~~~~~~~~~~
 
-The core's ground is vss. A strip of Metal1 to Metal3 with a substrate tie row runs along the whole bottom edge under the pins, and it leaves the core at nine vss pins, one at each end of the edge and the others in the gaps between the coil groups, each stacked up to TopMetal2. A ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under CB1, CE1, the CX column, CB2 and the supply bypass and meets the strip. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Three risers of Metal2 and Metal3 join the plane to the bias block's ground rail. Every capacitor's guard ring, every substrate tie, the rppd bulks, RE1's foot, the gain step's switch and the bias block return to vss.
+The core's ground is vss. A strip of Metal1 to Metal3 with a substrate tie row runs along the whole bottom edge under the pins, and it leaves the core at eight vss pins, one at each end of the edge and the others in the gaps between the coil groups, each stacked up to TopMetal2. A ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under CB1, CE1, the CX column, CB2 and the supply bypass and meets the strip. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Three risers of Metal2 and Metal3 join the plane to the bias block's ground rail. Every capacitor's guard ring, every substrate tie, the rppd bulks, RE1's foot, the gain step's switch and the bias block return to vss.
 
 The bypass returns are nets of their own and touch no vss metal. Each runs on TopMetal1 over Metal5 (and Metal4 where it is free) to a TopMetal2 pin on the bottom edge, crossing over the bottom strip and the plane:
 
@@ -481,7 +481,7 @@ The bypass returns are nets of their own and touch no vss metal. Each runs on To
      - path to the pin
    * - ret_b1
      - CB1a, CB1b
-     - a strip beside the plates at the left edge
+     - each plate's MINUS feed straight down to a pad under it, the two pads joined on TopMetal1
    * - ret_e1
      - CE1a, CE1b
      - each plate's MINUS feed straight down to a pad under it, the two pads joined on TopMetal1

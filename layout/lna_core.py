@@ -315,7 +315,7 @@ def draw_ground():
     ptap(1, 0.9, RIGHT - 2)
 
     # vss pins at both ends and in the gaps between the coil groups, stacked up to TopMetal2
-    pads = ((0.5, 6.0, 7.0), (9.4, 36.0, 6.0), (50.0, 65.5, 6.0), (126.0, 129.7, 3.3),
+    pads = ((0.5, 6.0, 7.0), (79.0, 86.5, 6.0), (126.0, 129.7, 3.3),
             (255.0, 263.0, 6.0), (368.0, 384.5, 6.0), (418.0, 454.0, 6.0), (465.0, 481.5, 6.0),
             (RIGHT - 8.0, RIGHT, 20.0))
     cuts = {}
@@ -329,7 +329,7 @@ def draw_ground():
     # and the two halves in parallel; the shorter stretches in parallel with it are left out.
     pins = sorted((x1 + x2) / 2 for x1, x2, _ in pads)
     longest = max(right - left for left, right in zip(pins, pins[1:]))
-    vss = strap("vss", "the bottom strip to its nine vss pins, over the longest stretch between two", 12)
+    vss = strap("vss", "the bottom strip to its eight vss pins, over the longest stretch between two", 12)
     vss.bar("metal1", longest / 6, 2 * 2.8, layers=3)
     for via, count in cuts.items():
         vss.vias(via, count)
@@ -338,7 +338,7 @@ def draw_ground():
 def draw_plane():
     # Metal2 ground plane in slotted bars under the capacitors, none under CDC, the gain
     # step or the pairs, whose nodes there are not ground. It meets the bottom strip.
-    sheet("metal2", 2, 0, 43.6, 91)
+    sheet("metal2", 2, 0, 87.4, 44.2)
     sheet("metal2", 177.5, 0, 315.2, 42.6)
     sheet("metal2", 268, 45.6, 315.2, 98.2)
     for x in (268, 309.2):
@@ -361,68 +361,67 @@ def riser(x1, x2, y1, y2):
 
 
 def draw_input():
-    # CB1, two plates stacked at the left edge, top plates on a TopMetal2 sheet that runs
-    # along the bottom to the b1c pin
-    lower, upper = rfcap(2, 3), rfcap(2, 50)
-    box("topmetal2", 8.1, 9, 37.1, 85.6)
-    plate_cuts = 0
-    for cap in (lower, upper):
-        plate_cuts += vias("topvia2", *cap.via_area)
-    box("topmetal2", 37.1, 9, 76, 19)
-    box("topmetal2", 68, 0, 76, 19)
-    label("topmetal2", "b1c", 72, 1)
-    b1c = strap("b1c", "CB1's plates along the bottom to the b1c pin", 3)
+    # CB1: two plates turned on the bottom row, each MINUS feed straight down onto a ret_b1
+    # pad under it; the b1c pin reaches the top plates on a TopMetal2 band over them
+    plates = [rfcap(2, 3, turned=True), rfcap(46.2, 3, turned=True)]
+    pin = (89, 97)
+    band = (plates[0].plate[0], 9.5, pin[1], 38)
+    box("topmetal2", *band)
+    box("topmetal2", pin[0], 0, pin[1], band[3])
+    label("topmetal2", "b1c", sum(pin) / 2, 1)
+    plate_cuts = sum(vias("topvia2", cap.via_area[0], band[1], cap.via_area[2], band[3]) for cap in plates)
+    b1c = strap("b1c", "b1c pin to CB1's top plates; the far plate's share crosses the gap "
+                       "between them, counted at half its length", 3)
+    b1c.bar("topmetal2", sum(pin) / 2 - plates[1].via_area[2], band[3] - band[1])
+    b1c.bar("topmetal2", (plates[1].via_area[0] - plates[0].via_area[2]) / 2, band[3] - band[1])
     b1c.vias("topvia2", plate_cuts)
-    b1c.bar("topmetal2", centre(lower.plate)[1] - 14, 29)
-    b1c.bar("topmetal2", 72 - centre(lower.plate)[0], 10)
-    b1c.bar("topmetal2", 14, 8)
 
-    # CB1's return: TopMetal1 over Metal5 beside the plates, down to the ret_b1 pin
-    ret_top = upper.minus[3]
-    for cap in (lower, upper):
-        box("metal5", cap.minus[0], cap.minus[1], 47.5, cap.minus[3])
-    box("metal5", 43.6, 0, 47.5, ret_top)
-    box("topmetal1", 39.4, 0, 47.2, ret_top)
-    ret_cuts = vias("topvia1", 43.6, 0, 47.2, ret_top)
-    for cap in (lower, upper):
-        ret_cuts += vias("topvia1", 39.4, cap.minus[1], 43.2, cap.minus[3])
-    pad_cuts = topvias(39.4, 0, 47.2, 6)
-    label("topmetal2", "ret_b1", 43.3, 1)
-    ret_b1 = strap("ret_b1", "CB1's bottom plates to the ret_b1 pin", 3)
-    ret_b1.vias("topvia1", ret_cuts)
-    ret_b1.bar("topmetal1", (centre(lower.minus)[1] + centre(upper.minus)[1]) / 2, 7.8)
+    for cap in plates:
+        x1, x2 = cap.minus[0], cap.minus[2]
+        box("metal5", x1, 0, x2, cap.minus[3])
+        box("topmetal1", x1, 0, x2, 7.0)
+        leg_cuts = vias("topvia1", x1, 0, x2, 7.0)
+        pad_cuts = topvias(x1, 0, x2, 6)
+        label("topmetal2", "ret_b1", (x1 + x2) / 2, 1)
+    box("topmetal1", plates[0].minus[0], 0, plates[1].minus[2], 7.0)
+    ret_b1 = strap("ret_b1", "CB1's bottom plates to the ret_b1 pads under them; the plates "
+                             "are in parallel and one is counted", 3)
+    ret_b1.vias("topvia1", leg_cuts)
+    ret_b1.bar("metal5", centre(plates[1].minus)[1], plates[1].minus[2] - plates[1].minus[0])
     ret_b1.vias("topvia2", pad_cuts)
 
-    # base feed rb1 from VB1, its b1c end on Metal3 to a stack beside CB1
+    # base feed rb1 from VB1, its b1c end on Metal3 under the gain step to the b1c pin
     device("rppd", 126, 46, w="0.5u", l="1.85u", b=0)
     box("metal2", 125.9, 45.4, 131, 46.0)
-    box("metal2", 129, 45.4, 131, 62)
-    box("metal2", 69, 60, 131, 62)
-    box("metal2", 69, 60, 71, 101)
+    box("metal2", 129, 45.4, 131, 97)
+    box("metal2", 69, 95, 131, 97)
+    box("metal2", 69, 95, 71, 101)
     box("via1", 126.155, 45.625, 126.345, 45.815)
     box("metal1", 126.02, 47.98, 126.48, 55)
     box("metal1", 125.9, 53, 126.6, 55)
     vias("via1", 125.9, 53, 126.6, 55)
     box("metal2", 125.9, 53, 126.6, 55)
     vias("via2", 125.9, 53, 126.6, 55)
-    box("metal3", 49, 53, 126.6, 55)
-    stack("metal3", "topmetal2", 49, 52, 54, 58)
-    box("topmetal2", 30, 52, 54, 58)
+    box("metal3", 125.9, 39, 126.6, 55)
+    box("metal3", pin[0], 39, 126.6, 41)
+    stack("metal3", "topmetal2", pin[0], 35, pin[1], 41)
 
-    # gain step, drawn mirrored so that its coupling capacitor meets b1 at the pin
-    with frame(mirrored_about(157.5)):
+    # gain step above CB1, drawn mirrored so that its coupling capacitor lands on b1's riser
+    step = 42
+    with frame(db.DCplxTrans(1, 0, False, 0, step) * mirrored_about(157.5)):
         draw_gain_step()
-    box("metal2", 49.5, 0, 72.5, 12.4)
-    box("metal4", 0, 45, 63.2, 46.4)
-    label("metal4", "lowgain", 0.6, 45.7)
+    box("metal2", 49.5, step, 72.5, step + 12.4)
+    box("metal4", 0, step + 45, 63.2, step + 46.4)
+    label("metal4", "lowgain", 0.6, step + 45.7)
 
     # Q1 and its straps; b1 rises at the pin, where the gain step's capacitor joins it
     q1 = npn_pair(133, 11, 6, 18)
-    b1 = strap("b1", "Q1's base bars to the b1 pin; the gain step joins at the pin", 6)
+    b1 = strap("b1", "Q1's base bars to the b1 pin; the gain step joins on a riser above the pin", 6)
     base_sheet(b1, q1)
     feed(b1, ("metal2", "metal3", "metal4", "metal5"), 120, 3.6, q1["span"][0], 8.0)
     add_cuts(b1, stack("metal5", "topmetal2", 116, 3.6, 124, 25))
     box("topmetal2", 116, 0, 124, 25)
+    box("topmetal1", 116, 25, 124, 67)
     label("topmetal2", "b1", 120, 1)
     b1.bar("topmetal2", 5, 8)
 
