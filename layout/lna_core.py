@@ -345,7 +345,7 @@ def draw_plane():
         box("metal2", x, 42.6, x + 6, 45.6)
     sheet("metal2", 318.2, 42.6, 364.2, 72.5)
     box("metal2", 315.2, 46, 318.2, 50)
-    sheet("metal2", 366, SUPPLY - 0.5, 456.4, SUPPLY + 84.7)
+    sheet("metal2", 366, SUPPLY - 0.5, 466.4, SUPPLY + 84.7)
     box("metal2", 385, 0, 406, SUPPLY + 4)
 
     # the bias block's ground rail down to the plane
@@ -660,9 +660,10 @@ def draw_output():
     pin_cuts = topvias(387, 0, 395, 4)
     sheet_cuts = vias("topvia2", 387, SUPPLY + 0.3, 395, SUPPLY + 4.3)
     label("topmetal2", "vcc", 391, 1)
+    right = 425.2
     caps = [rfcap(366, SUPPLY), rfcap(366, SUPPLY + 43.5),
-            rfcap(415.2, SUPPLY, mirror=True), rfcap(415.2, SUPPLY + 43.5, mirror=True)]
-    bars = sheet("topmetal2", 366, SUPPLY, 456.4, SUPPLY + 89.3)
+            rfcap(right, SUPPLY, mirror=True), rfcap(right, SUPPLY + 43.5, mirror=True)]
+    bars = sheet("topmetal2", 366, SUPPLY, right + 41.2, SUPPLY + 89.3)
     for cap in caps:
         vias_under("topvia2", cap.via_area, bars)
     vcc = strap("vcc", "vcc pin to the supply bypass", 12)
@@ -671,17 +672,22 @@ def draw_output():
     vcc.vias("topvia2", sheet_cuts)
     vcc.bar("topmetal2", 26, 40)
 
-    # bypass returns on one strip between the columns, straight down to the ret_vcc pin
+    # bypass returns on one strip between the columns, straight down to the ret_vcc pin; the
+    # strip fills the 18 um between the columns and narrows to 8 um beside CDC
     top = caps[1].minus[3]
     for metal in ("metal4", "metal5", "topmetal1"):
         box(metal, 407.2, 0, 415.2, top)
-    vias("via4", 407.2, 3.2, 415.2, top)
-    leg_cuts = vias("topvia1", 407.2, 0, 415.2, top)
+        box(metal, 407.2, SUPPLY, right, top)
+    vias("via4", 407.2, 3.2, 415.2, SUPPLY)
+    vias("via4", 407.2, SUPPLY, right, top)
+    leg_cuts = vias("topvia1", 407.2, 0, 415.2, SUPPLY)
+    leg_cuts += vias("topvia1", 407.2, SUPPLY, right, top)
     pad_cuts = topvias(407.2, 0, 415.2, 6)
     label("topmetal2", "ret_vcc", 411.2, 1)
     ret_vcc = strap("ret_vcc", "the supply bypass plates to the ret_vcc pin", 12)
     ret_vcc.vias("topvia1", leg_cuts)
-    ret_vcc.bar("topmetal1", (centre(caps[0].minus)[1] + centre(caps[1].minus)[1]) / 2, 8)
+    ret_vcc.bar("topmetal1", SUPPLY, 8)
+    ret_vcc.bar("topmetal1", (centre(caps[0].minus)[1] + centre(caps[1].minus)[1]) / 2 - SUPPLY, right - 407.2)
     ret_vcc.vias("topvia2", pad_cuts)
 
     # cdg's bottom plate down to the plane at the right of the bypass columns
@@ -690,7 +696,7 @@ def draw_output():
     stack("metal2", "metal5", 458, 186, 466, 192)
 
     # supply feed: vccin on the right edge, through xrfeed to the supply sheet
-    draw_feed(471, 55)
+    draw_feed(474, 55)
 
 
 def draw_feed(x, y):
