@@ -490,7 +490,7 @@ The bypass returns are nets of their own and touch no vss metal. Each runs on To
      - a short Metal5 bridge between CXg and CB2, then over Q2 and down beside it
    * - ret_vcc
      - CVCCa to CVCCd
-     - a strip 18 um wide between the two columns of the supply bypass, straight down and 8 um wide beside CDC
+     - a strip 18 um wide between the two columns of the supply bypass, straight down beside CDC and under the c2 pin
 
 The supply enters at vccin on the right edge. xrfeed (rppd, w = 40 um, l = 1.2 um) joins it to the supply sheet over the bypass plates, and each of its heads is stacked to TopMetal2 over its full 40 um. The bias block's supply rail, CXv's bottom plate and cdv's bottom plate join the supply sheet, and it reaches the vcc pin, where Lc returns.
 

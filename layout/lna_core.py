@@ -672,21 +672,22 @@ def draw_output():
     vcc.vias("topvia2", sheet_cuts)
     vcc.bar("topmetal2", 26, 40)
 
-    # bypass returns on one strip between the columns, straight down to the ret_vcc pin; the
-    # strip fills the 18 um between the columns and narrows to 8 um beside CDC
+    # bypass returns on one strip between the columns, straight down to the ret_vcc pin; below
+    # the bypass it widens left under c2's pin up to the vcc pin
     top = caps[1].minus[3]
     for metal in ("metal4", "metal5", "topmetal1"):
-        box(metal, 407.2, 0, 415.2, top)
+        box(metal, 397, 0, 415.2, SUPPLY)
         box(metal, 407.2, SUPPLY, right, top)
-    vias("via4", 407.2, 3.2, 415.2, SUPPLY)
+    vias("via4", 397, 3.2, 415.2, SUPPLY)
     vias("via4", 407.2, SUPPLY, right, top)
-    leg_cuts = vias("topvia1", 407.2, 0, 415.2, SUPPLY)
+    leg_cuts = vias("topvia1", 397, 0, 415.2, SUPPLY)
     leg_cuts += vias("topvia1", 407.2, SUPPLY, right, top)
     pad_cuts = topvias(407.2, 0, 415.2, 6)
     label("topmetal2", "ret_vcc", 411.2, 1)
     ret_vcc = strap("ret_vcc", "the supply bypass plates to the ret_vcc pin", 12)
     ret_vcc.vias("topvia1", leg_cuts)
-    ret_vcc.bar("topmetal1", SUPPLY, 8)
+    ret_vcc.bar("topmetal1", 6, 8)
+    ret_vcc.bar("topmetal1", SUPPLY - 6, 415.2 - 397)
     ret_vcc.bar("topmetal1", (centre(caps[0].minus)[1] + centre(caps[1].minus)[1]) / 2 - SUPPLY, right - 407.2)
     ret_vcc.vias("topvia2", pad_cuts)
 
