@@ -384,7 +384,7 @@ The RF devices sit along the bottom edge, grouped by the coil that each pin serv
      - Le
    * - e1l
      - TopMetal2
-     - 170.5
+     - 175.5
      - Le
    * - ret_e1
      - TopMetal2
@@ -443,7 +443,7 @@ The RF devices sit along the bottom edge, grouped by the coil that each pin serv
      - 160, 190 and 220 on the top edge
      -
 
-Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. The pins of T1 span 27 um, those of Le 23.9 um, those of T2 69 um and those of Lc 10 um. The returns and the vss pins lie outside every coil's span. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
+Each coil's pins are adjacent along the edge, so T1, Le, T2 and Lc can sit below the core side by side. The pins of T1 span 27 um, those of Le 28.9 um, those of T2 69 um and those of Lc 10 um. The returns and the vss pins lie outside every coil's span. ``make floorplan`` (``layout/floorplan.py``) draws the core with its pins and each coil's outline, a square spiral whose outer diameter comes from the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999) at the coil's largest winding, and it fails on interleaved pins or overlapping outlines.
 
 .. image:: figures/floorplan.png
 

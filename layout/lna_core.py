@@ -372,6 +372,7 @@ def draw_input():
     plate_cuts = sum(vias("topvia2", cap.via_area[0], band[1], cap.via_area[2], band[3]) for cap in plates)
     b1c = strap("b1c", "b1c pin to CB1's top plates; the far plate's share crosses the gap "
                        "between them, counted at half its length", 3)
+    b1c.bar("topmetal2", plates[1].via_area[1], pin[1] - pin[0])
     b1c.bar("topmetal2", sum(pin) / 2 - plates[1].via_area[2], band[3] - band[1])
     b1c.bar("topmetal2", (plates[1].via_area[0] - plates[0].via_area[2]) / 2, band[3] - band[1])
     b1c.vias("topvia2", plate_cuts)
@@ -414,7 +415,8 @@ def draw_input():
     box("metal4", 0, step + 45, 63.2, step + 46.4)
     label("metal4", "lowgain", 0.6, step + 45.7)
 
-    # Q1 and its straps; b1 rises at the pin, where the gain step's capacitor joins it
+    # Q1 and its straps; b1 rises at the pin, and a TopMetal1 riser above it meets the gain
+    # step's capacitor
     q1 = npn_pair(133, 11, 6, 18)
     b1 = strap("b1", "Q1's base bars to the b1 pin; the gain step joins on a riser above the pin", 6)
     base_sheet(b1, q1)
@@ -451,17 +453,20 @@ def draw_input():
     band = (pin[0], 9.5, plates[1].plate[2], 23)
     box("topmetal2", *band)
     e1l_cuts = topvias(pin[0], 0, pin[1], 9.0)
-    box("topmetal2", pin[0], 0, pin[1], band[3])
-    label("topmetal2", "e1l", sum(pin) / 2, 1)
+    pad = (pin[0], 0, plates[0].minus[0] - 2.1, band[3])
+    box("topmetal2", *pad)
+    middle = (pad[0] + pad[2]) / 2
+    label("topmetal2", "e1l", middle, 1)
     plate_cuts = sum(vias("topvia2", cap.via_area[0], band[1], cap.via_area[2], band[3]) for cap in plates)
     e1l = strap("e1l", "e1l pin to CE1's top plates; the far plate's share crosses the gap "
                        "between them, counted at half its length", 12)
     e1l.vias("topvia2", e1l_cuts)
-    e1l.bar("topmetal2", plates[0].via_area[0] - sum(pin) / 2, band[3] - band[1])
+    e1l.bar("topmetal2", plates[0].via_area[1], pad[2] - pad[0])
+    e1l.bar("topmetal2", plates[0].via_area[0] - middle, band[3] - band[1])
     e1l.bar("topmetal2", (plates[1].via_area[0] - plates[0].via_area[2]) / 2, band[3] - band[1])
     e1l.vias("topvia2", plate_cuts)
-    e1.returns(q1["middle"][1] - 2, sum(pin) / 2 - q1["middle"][0])
-    e1l.returns(q1["middle"][1] - 2, sum(pin) / 2 - q1["middle"][0])
+    e1.returns(q1["middle"][1] - 2, middle - q1["middle"][0])
+    e1l.returns(q1["middle"][1] - 2, middle - q1["middle"][0])
 
     # each ret_e1 pad lies under its plate's MINUS feed, and a TopMetal1 strip joins them
     for cap in plates:
