@@ -189,3 +189,23 @@ IREF's edges were then slowed to 200 ns in both benches. The dc bench ran throug
 IREF's edges are back at 10 ns. Each bench holds a breakpoint every 2 ns for the 100 ns after IREF returns, from a zero-volt PWL source into 1 kohm, which holds the steps there to about 1 ns as before, and takes steps of up to 10 ns elsewhere. The same grid over the first 60 ns of the loss in dc_iref_loss was not kept. Each breakpoint restarts the integration at first order, which damps the vce peak that follows the loss, and dc_iref_loss.vce_max_v read 6.8 mV low at tt.
 
 Every run then went through: the five corners, the six crossings, the fault at the five corners (vce_max_v from 2.38 to 2.59 V) and 30 mismatch samples at tt, whose highest vce_max_v of 1.385 V compares with 1.384 V in the last CI run. Against the 1 ns runs at the five corners, at tt_hot_2v4, under the fault at ss_hot and ff_hot and in three samples at tt, dc.vce_max_v moves by -0.05 to +1.0 mV and t_on_ns moves by 0.17 ns at most. pdc_mw, vx_v, istack_ma and idis_ua agree to 0.001 %, apart from the fault's idis_ua (0.66 uA at ss_hot and 1.62 uA at ff_hot), which moves by 0.07 % at most. dc_iref_loss.vce_max_v moves by -2.6 to +1.4 mV. A dc run now takes 32 to 48 s of user CPU time, and a dc_iref_loss run 22 to 28 s instead of 48 to 70 s.
+
+Returns joined behind the ground strap
+--------------------------------------
+
+In the first netlist with separate bypass returns, each return strap met the core's ground vss on the device side of the vss strap, so the output loop's return (the supply bypass through ret_vcc) ran through the vss strap too. With any supply lead, mu fell near 60 GHz: 0.991 with 0.1 nH and 0.965 with 1 nH at ff_cold in high gain (trial decks of sp_integration on the schematic core, with the feed resistor, a 5 pH vss strap and 10 pH return straps). Damping one of the four supply plates with 3 or 8 ohm in series left mu at 0.966 and 0.965, while a vss strap of zero brought it to 1.06. The returns and vss now reach pins of their own, which meet outside the core (vsspin in ``design/lna.spice``), and the same trial gave mu of at least 1.04 in every case.
+
+Supply lead against the core's bypass
+-------------------------------------
+
+The benches fed VCC from an ideal source at the supply bypass. Fed through 100 pH, the core's 7 pF of bypass on the supply resonates near 6 GHz, where |S22| reached 2.61 and mu 0.36 at ff_cold in high gain. A feed resistor of about 9.5 ohm (rppd 40 by 1.2 um) now sits between the supply pin vccin and the bypassed bus. With it shorted in a trial deck of sp_integration (schematic core, ff_cold), mu fell to 0.43 at 3.55 GHz with 0.3 nH of lead (|S22| 2.32) and to 0.58 at 5.8 GHz with 0.1 nH, and with it in place mu stayed at 1.04 or more for every lead from 0.1 to 1 nH. It drops about 50 mV at 5 mA, and at ss_cold the highest Vce and VX stay within their budgets (dc bench on the schematic core: vce_max_v 1.305 V at ss_cold and 1.451 V at ff_hot).
+
+Coil leads across T2's pin span
+-------------------------------
+
+The leads from the core's pins to the coils were in no netlist. With the pins as the RF-strap core had them, the generated leads of T2 came to 65.8 pH (c1 and e2), 54.3 pH (b2) and 52.4 pH (b2c), against windings of 121 to 185 pH, and X's two leads to 22 and 26 pH. On the core with separate returns and those leads, sp_integration at tt gave 9.8 dB of high gain and mu from 0.85 (20 pH of ground) to 0.98 (nominal), untuned. The pins were regrouped by coil (T2's five pins within 69 um), which brought every lead to 31 to 35 um and 15.6 to 18.5 pH.
+
+Core ground as a common impedance
+---------------------------------
+
+Every net's capacitance to the substrate and the plane returns through the core's ground vss, so the vss strap is common to the output and the input. On the regrouped core, with the return straps scaled to their targets in trial decks of sp_hg at ff_cold, mu fell to 0.69 at 21.5 GHz, inside the band, with vss at 20 pH; |S12| there was -31 dB. With vss at 4.8 pH, mu was 1.02 at 41 GHz. Nine vss pins between the coil groups now bring the vss strap from 60.6 to 11.4 pH.
