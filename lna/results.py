@@ -215,6 +215,34 @@ def extras(runs):
     return "\n".join(lines)
 
 
+INTEGRATION_CASES = ["nominal", "tolerance", "ground5", "ground10", "ground20",
+                     "supply100", "supply300", "supply1000"]
+
+
+def integration(runs):
+    """Least mu in each mode and high-gain S21 over the integration cases at each corner."""
+    lines = ["| case | figure | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    figures = {corner: bench_figures(runs / "sp_integration" / corner) for corner in CORNERS}
+    names = [("mu_hg_{case}", "mu, high gain", ".4f"), ("mu_lg_{case}", "mu, low gain", ".4f"),
+             ("gain_hg_{case}_db", "S21 (dB), high gain", ".2f")]
+    for case in INTEGRATION_CASES:
+        for pattern, label, style in names:
+            name = pattern.format(case=case)
+            cells = []
+            for corner in CORNERS:
+                if name not in figures[corner]:
+                    raise KeyError(f"sp_integration.{name} is missing at {corner}")
+                cells.append(format(figures[corner][name], style))
+            lines.append(f"| {case} | {label} | " + " | ".join(cells) + " |")
+    cells = []
+    for corner in CORNERS:
+        if "vcc_rmin_ohm" not in figures[corner]:
+            raise KeyError(f"sp_integration.vcc_rmin_ohm is missing at {corner}")
+        cells.append(f"{figures[corner]['vcc_rmin_ohm']:.2f}")
+    lines.append("| VCC pin, 0.1 to 1 GHz | least real part (ohm) | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def _impedance(pair):
     real, imag = pair
     return f"{real:.1f} {'+' if imag >= 0 else '-'} j{abs(imag):.1f}"
@@ -395,14 +423,16 @@ def list_table(markdown, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.results", description=__doc__)
-    parser.add_argument("table", choices=["summary", "corners", "extras", "model", "crossings", "typical", "rc"])
+    parser.add_argument("table", choices=["summary", "corners", "extras", "model", "crossings", "typical", "rc",
+                                          "integration"])
     parser.add_argument("values_file", nargs="?", metavar="VALUES", help="values.csv, in place of --values")
     parser.add_argument("--values", default="build/signoff/lna/spec/values.csv")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
     parser.add_argument("--config", default="signoff/lna.toml", help="adds its own rows and benches (typical)")
     parser.add_argument("--pending", default="signoff/pending", help="open rows and parts (typical)")
     parser.add_argument("--rc", default="build/signoff/lna_rc/spec/values.csv", help="the RC run's values.csv (rc)")
-    parser.add_argument("--rst", action="store_true", help="an RST list-table (summary, corners, extras, model, rc)")
+    parser.add_argument("--rst", action="store_true",
+                        help="an RST list-table (summary, corners, extras, model, rc, integration)")
     arguments = parser.parse_args(argv)
     if arguments.values_file:
         arguments.values = arguments.values_file
@@ -436,7 +466,7 @@ def main(argv=None):
             table = rc_table(values, resistance)
             print(list_table(table, f"{folder} and {Path(arguments.rc).parent}") if arguments.rst else table)
             return 0
-        table = {"extras": lambda: extras(folder), "model": lambda: model_table(folder), "summary": lambda: summary(rows, values, configured_netlist(folder.parent)),
+        table = {"extras": lambda: extras(folder), "integration": lambda: integration(folder), "model": lambda: model_table(folder), "summary": lambda: summary(rows, values, configured_netlist(folder.parent)),
                  "corners": lambda: corners(rows, values, configured_netlist(folder.parent))}[arguments.table]()
         print(list_table(table, folder) if arguments.rst else table)
     except (KeyError, ValueError) as error:

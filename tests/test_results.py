@@ -202,3 +202,33 @@ def test_rc_table_fails_on_a_missing_corner():
     resistance["nf_hg_rc"] = [record for record in resistance["nf_hg_rc"] if record["where"] != "ff_hot"]
     with pytest.raises(KeyError, match="nf_hg_rc at ff_hot"):
         results.rc_table(rc_case("rc_capacitance.csv"), resistance)
+
+
+def integration_run(folder, skip=None):
+    for index, corner in enumerate(results.CORNERS):
+        run = folder / "sp_integration" / corner
+        run.mkdir(parents=True)
+        lines = []
+        for case in results.INTEGRATION_CASES:
+            lines.append(f"mu_hg_{case} = {1.01 + index / 100}")
+            lines.append(f"mu_lg_{case} = {1.02 + index / 100}")
+            lines.append(f"gain_hg_{case}_db = {15 + index}")
+        lines.append(f"vcc_rmin_ohm = {10 + index}")
+        if (corner, "vcc_rmin_ohm") == skip:
+            lines.pop()
+        (run / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_integration_table(tmp_path):
+    integration_run(tmp_path)
+    table = results.integration(tmp_path).splitlines()
+    assert table[0] == "| case | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |"
+    assert "| ground20 | mu, low gain | 1.0200 | 1.0300 | 1.0400 | 1.0500 | 1.0600 |" in table
+    assert table[-1] == "| VCC pin, 0.1 to 1 GHz | least real part (ohm) | 10.00 | 11.00 | 12.00 | 13.00 | 14.00 |"
+    assert len(table) == 2 + 3 * len(results.INTEGRATION_CASES) + 1
+
+
+def test_integration_table_missing_figure_fails(tmp_path):
+    integration_run(tmp_path, skip=("ff_hot", "vcc_rmin_ohm"))
+    with pytest.raises(KeyError, match="vcc_rmin_ohm is missing at ff_hot"):
+        results.integration(tmp_path)
