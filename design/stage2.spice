@@ -21,9 +21,14 @@ xcdv xdv vcc cap_cmim w=60u l=60u
 * cold end of the base winding, to ground: a stiff base lets Q2 follow Q1 at every enable edge;
 * one 36 um plate, like each half of CX. CB2 and CXg close Q2's base-emitter loop on a return
 * of their own (ret_x), which meets vss only outside the core
-xcb2 b2c ret_x vss cap_rfcmim w=36u l=36u wfeed=30u
+xcb2 b2cc ret_x vss cap_rfcmim w=36u l=36u wfeed=30u
 
 * base feed, 1 kohm drops at most 32 mV of Q2's base current
-xrb2 vb2 b2c vss rppd w=0.5u l=1.85u b=0
+xrb2 vb2 b2cc vss rppd w=0.5u l=1.85u b=0
+
+* base stopper, about 6 ohm in series with the cold end of the base winding: damps Q2's
+* base-emitter loop where a supply lead or the integrator's ground would make it oscillate
+* near 34 to 50 GHz, for about 0.3 dB of gain at ss_hot
+xrstop b2c b2cc vss rppd w=33u l=0.5u b=0
 
 .ends stage2
