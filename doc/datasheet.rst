@@ -456,7 +456,7 @@ Q1's two halves sit side by side in one orientation, as do Q2's. The reference H
 RF straps
 ~~~~~~~~~
 
-Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin. Q1's sheet meets a TopMetal2 pad of its full width at the bottom edge, with the e1 pin under the middle of the pair. The collector bars go up to TopMetal2 above the pair, and Q1's continues on a TopMetal2 band 24 um wide over CE1 to the c1 pin. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 on a TopMetal1 riser that rises 42 um from the pin's stack. CB1's and CE1's plates are turned so that their MINUS feeds point down to the bottom edge. The b1c pin, and the e1l pin with RE1 under it, reach the top plates on a TopMetal2 band over the plates.
+Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin. Q1's sheet meets a TopMetal2 pad of its full width at the bottom edge, with the e1 pin under the middle of the pair. The collector bars go up to TopMetal2 above the pair, and Q1's continues on a TopMetal2 band 24 um wide over CE1 to the c1 pin. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 on a TopMetal1 riser that rises 42 um from the pin's stack. CB1's and CE1's plates are turned so that their MINUS feeds point down to the bottom edge. The b1c pin, and the e1l pin with RE1 under it, reach the top plates on a TopMetal2 band over the plates. The b2c pin reaches CB2 through the base stopper xrstop (rppd, w = 33 um, l = 0.5 um), which lies across the top of CB2 at the end of a TopMetal2 line 7 um wide that runs up between the CX column and CB2. Both of its heads are stacked to TopMetal2 over their full width, the plate-side head (net b2cc) drops onto CB2's plate and takes Q2's base feed xrb2, and the b2c strap counts that drop in series with the line from the pin.
 
 No extraction here gives the resistance or inductance of a strap between a core pin and its device, because the extractor puts each port's node on a device terminal. ``layout/lna_core.py`` therefore enters each strap, as it draws it, into ``lna/straps.py``: the resistance from the kit's sheet and via values at typical (SG13G2 Process Specification, sections 2.13 and 2.14), and the inductance as Grover's partial inductance of each bar, less the mutual term of an antiparallel partner (the e1 and e1l straps). ``make layout`` writes them to ``design/straps.spice``, which ``design/lna.spice`` places between the extracted core and the coils, and to the table below. ``.ci/run`` fails when either committed file differs from what ``make layout`` writes.
 

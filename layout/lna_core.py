@@ -583,27 +583,54 @@ def draw_interstage():
     ret_x.bar("topmetal1", centre(channel)[1], 12)
     ret_x.vias("topvia2", pad_cuts)
 
-    # b2c: CB2's sheet to a narrow line down between CXg and the b2 pin
+    # b2c: a line up between the CX column and CB2 to the base stopper xrstop, which lies
+    # across the top of CB2 with both heads stacked to TopMetal2 over their whole 33 um
     bars = sheet("topmetal2", cb2.plate[0], cb2.plate[1], cb2.plate[2], cb2.plate[3])
     plate_cuts = vias_under("topvia2", cb2.via_area, bars)
-    box("topmetal2", 310.6, 38, cb2.plate[0] + 1, 46)
-    box("topmetal2", 310.6, 0, 313.6, 46)
-    label("topmetal2", "b2c", 312.1, 1)
-    b2c = strap("b2c", "CB2's plate to the b2c pin", 3)
-    b2c.vias("topvia2", plate_cuts)
-    b2c.bar("topmetal2", centre(cb2.plate)[0] - 312.1, 8)
-    b2c.bar("topmetal2", 42, 3)
+    left, right = centre(cb2.plate)[0] - 16.5, centre(cb2.plate)[0] + 16.5
+    y0 = 83.5
+    device("rppd", left, y0, w="33u", l="0.5u", b=0)
 
-    # base feed rb2 from VB2 above CB2
-    stack("metal2", "topmetal2", 345, 75, 353, 81)
-    box("topmetal2", 345, 71, 353, 81)
-    device("rppd", 345.5, 82.0, w="0.5u", l="1.85u", b=0)
-    box("metal1", 345.3, 79.6, 346.2, 82.0)
-    vias("via1", 345.3, 79.6, 346.2, 80.6)
-    box("metal1", 345.5, 83.85, 346.2, 84.6)
-    box("via1", 345.655, 84.04, 345.845, 84.23)
-    box("metal2", 345.3, 83.8, 346.2, 94)
-    vias("via2", 345.3, 92, 346.2, 94)
+    # The heads are only 0.76 um apart, so each stack's TopMetal1 and TopMetal2 step back
+    # 1.2 um from its head to keep their spacing. The pin-side stack stops 1.7 um under
+    # CXv's TopMetal1 link to the supply.
+    plate_cuts_head = stack("metal1", "metal5", left, cb2.guard[3] + 0.4, right, y0 - 0.13)
+    plate_head = (left, cb2.guard[3] + 0.4, right, y0 - 1.33)
+    box("topmetal1", *plate_head)
+    plate_cuts_head.append(("topvia1", vias("topvia1", *plate_head)))
+    plate_cuts_head.append(("topvia2", topvias(*plate_head)))
+    box("topmetal2", left, cb2.plate[3] - 3, right, plate_head[3])
+    pin_cuts_head = stack("metal1", "metal5", left, y0 + 0.63, right, 88.3)
+    pin_head = (left, y0 + 1.83, right, 88.3)
+    box("topmetal1", *pin_head)
+    pin_cuts_head.append(("topvia1", vias("topvia1", *pin_head)))
+    pin_cuts_head.append(("topvia2", topvias(*pin_head)))
+
+    # the line keeps 5 um from the x sheet, as TM2.bR asks of a wide pair over 50 um
+    line = (313.6, 12, 320.6, pin_head[1] + 6)
+    box("topmetal2", *line)
+    box("topmetal2", line[0], pin_head[1], right, line[3])
+    box("topmetal2", 310.6, 0, 313.6, line[1] + 2)
+    label("topmetal2", "b2c", 312.1, 1)
+    b2c = strap("b2c", "b2c pin up beside CB2 to the stopper above it; the stopper's plate side "
+                       "(net b2cc, its head and the drop onto CB2's plate) is counted in series", 3)
+    b2c.bar("topmetal2", line[1], 3)
+    b2c.bar("topmetal2", (pin_head[1] + line[3]) / 2 - line[1], line[2] - line[0])
+    b2c.bar("topmetal2", (left + right) / 2 - (line[0] + line[2]) / 2, line[3] - pin_head[1])
+    add_cuts(b2c, pin_cuts_head)
+    add_cuts(b2c, plate_cuts_head)
+    b2c.bar("topmetal2", centre(plate_head)[1] - centre(cb2.plate)[1], right - left)
+    b2c.vias("topvia2", plate_cuts)
+
+    # base feed rb2 from VB2, right of the stopper on its plate side
+    device("rppd", 360, 82.0, w="0.5u", l="1.85u", b=0)
+    box("metal1", right, plate_head[1], 360.48, plate_head[1] + 1)
+    box("metal1", 360.02, plate_head[1], 360.48, 82.0)
+    box("metal1", 360, 83.85, 360.7, 84.6)
+    box("via1", 360.155, 84.04, 360.345, 84.23)
+    box("metal2", 359.8, 83.8, 360.7, 94)
+    vias("via2", 359.8, 92, 360.7, 94)
+    box("metal3", 351, 92, 360.7, 94)
 
 
 def draw_stage2():
