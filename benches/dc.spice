@@ -5,6 +5,10 @@ dc: supply ramp, enable and reference sequence, one transient
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+
+* KLU solves the extracted core several times faster than ngspice's default solver, which
+* the noise decks keep because .noise does not run with KLU
+.option klu
 .include ../design/lna.spice
 
 .param iref_ua = 100

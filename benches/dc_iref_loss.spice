@@ -5,6 +5,10 @@ dc_iref_loss: reference current lost for 300 ns while enabled
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+
+* KLU solves the extracted core several times faster than ngspice's default solver, which
+* the noise decks keep because .noise does not run with KLU
+.option klu
 .include ../design/lna.spice
 
 .param iref_ua = 100

@@ -6,6 +6,10 @@ sp_lg: S-parameters in low gain, 1 to 60 GHz
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
+* KLU solves the extracted core several times faster than ngspice's default solver, which
+* the noise decks keep because .noise does not run with KLU
+.option klu
+
 .param lowgain_on = 1
 .include fixture.spice
 

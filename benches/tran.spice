@@ -6,6 +6,10 @@ tran: 24.125 GHz tone through the whole amplifier, high and low gain
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
+* KLU solves the extracted core several times faster than ngspice's default solver, which
+* the noise decks keep because .noise does not run with KLU
+.option klu
+
 .param lowgain_on = 0
 .include fixture.spice
 
