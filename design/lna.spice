@@ -11,29 +11,30 @@
 .param lead_l = 1
 .param ground_l = 0
 
-* coil values come from a tuning on the extracted core with its drawn straps at tt, ss_hot and
-* ff_cold in both modes: gain, S11 and noise figure in the band, mu from 1 to 60 GHz, and mu
-* with every coil's Q at 10.8 and every strap at 1.3 times its inductance. The figures beside
-* each coil are each winding's sensitivity at tt: sp_hg and noise_hg on the extracted core with
-* that one winding scaled by 0.9 and 1.1, in copies of the decks of signoff sim signoff/lna.toml
-* sp_hg noise_hg --corner tt. Nominal is 16.90 dB, NF 3.24 dB and S11 -35 dB at 24.125 GHz,
-* with the S11 minimum at 24.0 GHz.
+* coil values come from a tuning on the extracted core with its drawn straps, return straps
+* and the leads of leads.spice, at tt, ss_hot and ff_cold in both modes: gain, S11 and noise
+* figure in the band, the low-gain window, mu from 1 to 60 GHz, and the cases of
+* sp_integration. The figures beside each coil are each winding's sensitivity at tt: sp_hg and
+* noise_hg on the extracted core with that one winding scaled by 0.9 and 1.1, in copies of the
+* decks of signoff sim signoff/lna.toml sp_hg noise_hg --corner tt. Nominal is 17.38 dB,
+* NF 3.48 dB and S11 -26 dB at 24.125 GHz, with the S11 minimum at 24.4 GHz.
 
 * input network: base transformer T1 and the emitter coil of Q1
 .subckt input_network rfin b1 b1c e1 e1l gnd
 
 * T1, primary to ground. The secondary resonates Q1's input at the band: at 0.9 and 1.1 times
-* it the S11 minimum moves to 25.4 and 22.9 GHz and S11 at 24.125 GHz rises to -14 dB
-* (NF 3.46 and 3.12 dB). The primary sets the step-down of the source and is not critical:
-* at 0.9 and 1.1 times it S11 stays below -23 dB and NF moves by +0.08 and -0.06 dB.
-xt1 rfin gnd b1t b1ct xfmr lp=160.2p lsec=223p
+* it the S11 minimum moves to 25.3 and 23.5 GHz, the worst S11 in the band rises to -10.9 and
+* -15.8 dB, and NF moves to 3.70 and 3.34 dB. The primary sets the step-down of the source:
+* at 0.9 and 1.1 times it the worst S11 in the band is -22.7 and -17.6 dB and NF moves by
+* +0.06 and -0.04 dB.
+xt1 rfin gnd b1t b1ct xfmr lp=192p lsec=173.9p
 xlb1 b1 b1t lead_b1
 xlb1c b1c b1ct lead_b1c
 
 * emitter coil, sets the real part of the input with Q1's fT together with the e1 and e1l
-* straps (9 pH); at 0.9 and 1.1 times it the gain moves by +0.58 and -0.55 dB, S11 stays
-* below -21 dB and NF within 0.005 dB
-xle e1t e1lt coil l=56.6p
+* straps (6 pH) and leads (31 pH); at 0.9 and 1.1 times it the gain moves by +0.44 and
+* -0.42 dB, the worst S11 in the band stays below -16.9 dB and NF within 0.01 dB
+xle e1t e1lt coil l=56p
 xle1 e1 e1t lead_e1
 xle1l e1l e1lt lead_e1l
 
@@ -47,14 +48,16 @@ xwe1l e1l gnd cparasitic c=15f
 * interstage: the DTC T2, primary from X to the first collector, secondaries to Q2's emitter
 * and base in anti-phase
 .subckt interstage x c1 e2 b2 b2c gnd
-* The primary is Q1's load together with the c1 strap (89 pH) and sets the high gain: at 0.9
-* and 1.1 times it the gain moves by -0.49 and +0.42 dB. The windings leave room at both ends
-* of the corners (signoff sim signoff/lna.toml at the five corners): 14.86 dB at ss_hot
-* against the 14 dB floor, 18.55 dB at ff_cold in high gain, and 7.52 dB in low gain against
-* 8 dB. The emitter secondary splits the drive of Q2 with its base winding: at 0.9 and 1.1
-* times it the gain moves by +0.37 and -0.34 dB, and the base winding moves it by -0.06 and
-* +0.06 dB.
-xt2 xp c1t xe e2t b2t b2ct xfmr3 lp=133.6p lsec=121.5p lter=184.6p
+* The primary is Q1's load together with the c1 strap (86 pH) and its lead (17 pH) and sets
+* the high gain: at 0.9 and 1.1 times it the gain moves by -0.44 and +0.36 dB. The windings
+* put the corners where the rows leave them room (signoff sim signoff/lna.toml at the five
+* corners): 15.47 dB at ss_hot against the 14 dB floor, which sp_integration's tolerance case
+* takes to 14.57 dB, 18.77 dB at ff_cold, and 7.78 dB in low gain at ss_cold against 8 dB.
+* The emitter secondary splits the drive of Q2 with its base winding: at 0.9 and 1.1 times it
+* the gain moves by +0.27 and -0.24 dB, and the base winding moves it by -0.10 and +0.09 dB.
+* The base winding is the largest because the b2c strap (71 pH) and the base stopper lie in
+* series with its cold end.
+xt2 xp c1t xe e2t b2t b2ct xfmr3 lp=149.6p lsec=84.7p lter=287p
 
 * X feeds the primary and the emitter winding by one lead each, joined only at the pin, so
 * that only the X strap is common to both stages
@@ -74,11 +77,11 @@ xwb2c b2c gnd cparasitic c=15f
 .ends interstage
 
 * output network: collector coil, resonates the collector with the mixer input together with
-* the c2 and vcc straps; at 0.9 and 1.1 times it the gain moves by -0.07 and -0.00 dB and the
-* S21 peak (22.7 GHz, 17.3 dB, set with the input match and the interstage) moves to 22.9 and
-* 22.6 GHz
+* the c2 and vcc straps and leads; at 0.9 and 1.1 times it the gain moves by -0.08 and
+* +0.04 dB and the S21 peak (23.55 GHz, 17.47 dB, set with the input match and the
+* interstage) moves to 23.68 and 23.45 GHz
 .subckt output_network c2 rfout vcc gnd
-xlc c2t vcct coil l=258.5p
+xlc c2t vcct coil l=154.7p
 xlc2 c2 c2t lead_c2
 xlvcc vcc vcct lead_vcc
 xwc2 c2 gnd cparasitic c=15f
