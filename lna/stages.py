@@ -29,12 +29,12 @@ HOLD_PERIODS = 7
 MEASURE_PERIODS = 3
 STEP_S = 0.5e-12
 LEVELS_DBM = {
-    "input_hg": (-40, -24, -21, -18, -15, -12),
-    "input_lg": (-40, -14, -11, -8, -5, -3),
+    "input_hg": (-40, -21, -18, -15, -12, -9, -6),
+    "input_lg": (-40, -11, -8, -5, -2, 1, 4),
     "second_hg": (-40, -10, -6, -3, 0, 3),
     "second_lg": (-40, -4, 0, 3, 6, 9),
     "sweep_hg": (-40, -22, -20, -18, -16, -14, -12),
-    "sweep_lg": (-40, -14, -12, -10, -8, -6),
+    "sweep_lg": (-40, -14, -12, -10, -8, -6, -4, -2),
 }
 
 # two tones, f0 and f0 + f0/24, each at the level given, measured over the last beat period
