@@ -377,19 +377,7 @@ def draw_input():
     b1c.bar("topmetal2", (plates[1].via_area[0] - plates[0].via_area[2]) / 2, band[3] - band[1])
     b1c.vias("topvia2", plate_cuts)
 
-    for cap in plates:
-        x1, x2 = cap.minus[0], cap.minus[2]
-        box("metal5", x1, 0, x2, cap.minus[3])
-        box("topmetal1", x1, 0, x2, 7.0)
-        leg_cuts = vias("topvia1", x1, 0, x2, 7.0)
-        pad_cuts = topvias(x1, 0, x2, 6)
-        label("topmetal2", "ret_b1", (x1 + x2) / 2, 1)
-    box("topmetal1", plates[0].minus[0], 0, plates[1].minus[2], 7.0)
-    ret_b1 = strap("ret_b1", "CB1's bottom plates to the ret_b1 pads under them; the plates "
-                             "are in parallel and one is counted", 3)
-    ret_b1.vias("topvia1", leg_cuts)
-    ret_b1.bar("metal5", centre(plates[1].minus)[1], plates[1].minus[2] - plates[1].minus[0])
-    ret_b1.vias("topvia2", pad_cuts)
+    return_pads(plates, "ret_b1", "CB1", 3)
 
     # base feed rb1 from VB1, its b1c end on Metal3 under the gain step to the b1c pin
     device("rppd", 126, 46, w="0.5u", l="1.85u", b=0)
@@ -469,19 +457,7 @@ def draw_input():
     e1l.returns(q1["middle"][1] - 2, middle - q1["middle"][0])
 
     # each ret_e1 pad lies under its plate's MINUS feed, and a TopMetal1 strip joins them
-    for cap in plates:
-        x1, x2 = cap.minus[0], cap.minus[2]
-        box("metal5", x1, 0, x2, cap.minus[3])
-        box("topmetal1", x1, 0, x2, 7.0)
-        leg_cuts = vias("topvia1", x1, 0, x2, 7.0)
-        pad_cuts = topvias(x1, 0, x2, 6)
-        label("topmetal2", "ret_e1", (x1 + x2) / 2, 1)
-    box("topmetal1", plates[0].minus[0], 0, plates[1].minus[2], 7.0)
-    ret_e1 = strap("ret_e1", "CE1's bottom plates to the ret_e1 pads under them; the plates "
-                             "are in parallel and one is counted", 12)
-    ret_e1.vias("topvia1", leg_cuts)
-    ret_e1.bar("metal5", centre(plates[1].minus)[1], plates[1].minus[2] - plates[1].minus[0])
-    ret_e1.vias("topvia2", pad_cuts)
+    return_pads(plates, "ret_e1", "CE1", 12)
 
     # c1: a wide TopMetal2 band over CE1 to its pin at the left edge of CXg
     collector = q1["collector"]
@@ -730,6 +706,24 @@ def draw_output():
 
     # supply feed: vccin on the right edge, through xrfeed to the supply sheet
     draw_feed(474, 55)
+
+
+def return_pads(plates, net, name, current_ma):
+    """A return pad under each plate's MINUS feed, the pads joined on TopMetal1; the plates are
+    in parallel and the strap counts one of them."""
+    for cap in plates:
+        x1, x2 = cap.minus[0], cap.minus[2]
+        box("metal5", x1, 0, x2, cap.minus[3])
+        box("topmetal1", x1, 0, x2, 7.0)
+        leg_cuts = vias("topvia1", x1, 0, x2, 7.0)
+        pad_cuts = topvias(x1, 0, x2, 6)
+        label("topmetal2", net, (x1 + x2) / 2, 1)
+    box("topmetal1", plates[0].minus[0], 0, plates[1].minus[2], 7.0)
+    ret = strap(net, f"{name}'s bottom plates to the {net} pads under them; the plates "
+                     "are in parallel and one is counted", current_ma)
+    ret.vias("topvia1", leg_cuts)
+    ret.bar("metal5", centre(plates[1].minus)[1], plates[1].minus[2] - plates[1].minus[0])
+    ret.vias("topvia2", pad_cuts)
 
 
 def draw_feed(x, y):
