@@ -89,7 +89,9 @@ datasheet: deps
 	$(PYTHON) -m lna.results extras $(RUN)/values.csv --rst > build/results_extras.rst
 	$(PYTHON) -m lna.results model $(RUN)/values.csv --rst > build/model_parameters.rst
 	$(PYTHON) -m lna.results rc $(RUN)/values.csv --rc build/signoff/lna_rc/spec/values.csv --rst > build/results_rc.rst
-	mv build/results_corners.rst build/results_extras.rst build/model_parameters.rst build/results_rc.rst doc/
+	$(PYTHON) -m lna.results integration $(RUN)/values.csv --rst > build/results_integration.rst
+	mv build/results_corners.rst build/results_extras.rst build/model_parameters.rst build/results_rc.rst \
+		build/results_integration.rst doc/
 	$(PYTHON) -m lna.results summary $(RUN)/values.csv
 
 signoff: deps layout
