@@ -29,12 +29,12 @@ HOLD_PERIODS = 7
 MEASURE_PERIODS = 3
 STEP_S = 0.5e-12
 LEVELS_DBM = {
-    "input_hg": (-40, -21, -18, -15, -12, -9, -6),
-    "input_lg": (-40, -11, -8, -5, -2, 1, 4),
+    "input_hg": (-40, -21, -17, -13, -9, -6),
+    "input_lg": (-40, -11, -7, -3, 1, 4),
     "second_hg": (-40, -10, -6, -3, 0, 3),
     "second_lg": (-40, -4, 0, 3, 6, 9),
-    "sweep_hg": (-40, -22, -20, -18, -16, -14, -12),
-    "sweep_lg": (-40, -14, -12, -10, -8, -6, -4, -2),
+    "sweep_hg": (-40, -23, -20, -17, -14, -11),
+    "sweep_lg": (-40, -14, -11, -8, -5, -2),
 }
 
 # two tones, f0 and f0 + f0/24, each at the level given, measured over the last beat period
@@ -567,7 +567,7 @@ def main(argv=None):
         prog="python3 -m lna.stages",
         description="stage benches at the corner of the run, the stage model and its figures",
     )
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once")
     options = parser.parse_args(argv)
     try:
         missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
