@@ -181,3 +181,93 @@ Review of the signed-off core
      - medium
      - The model bench runs the whole amplifier's staircase in both modes at each corner and prints the transistors' input 1 dB points beside the model's. Rows ip1db_hg_agreement, ip1db_lg_agreement and gain_lg_model hold the differences within 1 dB. Each stage's IIP3 comes from a two-tone run of that stage, and the model's IIP3 from the cascade of the stage intercepts.
      - Rows ip1db_hg_agreement, ip1db_lg_agreement and gain_lg_model at every corner. A pure cubic through the IM3 measurement in ``tests/test_measure_tone.py`` and ``tests/test_measure_cli.py``, and the intercept cascade against cubic stages in ``tests/test_model.py``. ``make two-tone`` for the whole amplifier at tt.
+
+Review of the RF-strap core
+---------------------------
+
+These cases come from runs on copies of the signed-off RF-strap core with one element added at a time, S-parameters from 1 to 60 GHz in high gain. Q5 and Q7 are not built yet and stand in ``signoff/pending`` (keys ``design_review_Q5`` and ``design_review_Q7``, with the rows ip1db_hg_agreement and ip1db_lg_agreement).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - ngspice reads the node name gnd as node 0 inside every subcircuit, so the core's ground, the coils' returns and the ports' ground were one ideal node. An inductor between the core's gnd terminal and the outside ground moved no figure. With the core's ground renamed in a copy, 5 pH between it and the ports' ground gave mu 0.998 at 54 GHz and 20 pH gave mu 0.32 at 12.6 GHz (ff_cold).
+     - high
+     - The core's ground is the net vss in every block file, in the layout labels and in the extraction. In ``design/lna.spice`` the vss strap and the return straps meet at node vsspin outside the core, and vsspin joins the IP's ground pin through the integrator's connection (parameter ``ground_l``). Only the IP's own ground pin, where the ports and coils return, stays node 0.
+     - ``tests/test_ground_node.py`` (a gnd port is node 0, a vss port is not). The ground5, ground10 and ground20 cases of sp_integration in rows mu_hg_integration, mu_lg_integration and gain_hg_integration at every corner; 20 pH moves the high gain at ff_cold from 18.77 to 19.04 dB.
+   * - Q2
+     - The X strap is common to Q1's collector loop and Q2's emitter loop, and the lead from the X pin to T2 was in no netlist. 10 pH of X lead gave mu 0.975 at 53 GHz and 20 pH 0.942 (ff_cold). 3 to 10 ohm in series with Q2's base left mu at 0.956 to 0.983.
+     - high
+     - Every lead from a core pin to its coil comes from the floorplan with its R and L. The X pin feeds T2's primary and its emitter winding by one lead each (15.9 and 18.1 pH), joined only at the pin, so that only the X strap (6.4 pH) is common to both stages. A base stopper of about 6 ohm (xrstop) sits at the cold end of Q2's base winding, and the coils are retuned with the leads in place.
+     - The tolerance case of sp_integration (every strap, return strap and lead at 1.3 times, coil Q 10.8) in the integration rows at every corner. ``tests/test_floorplan.py`` checks that every winding reaches its pin through a lead.
+   * - Q3
+     - With VCC fed through 100 pH, |S22| reached 2.61 at 5.9 GHz and mu 0.36, and through 300 pH |S22| 2.30 at 3.5 GHz (ff_cold). The core's supply bypass resonated with the supply lead.
+     - high
+     - A supply feed xrfeed (rppd, 40 by 1.2 um, 9.55 ohm) between the core's supply pin vccin and the bypassed bus damps the resonance. It drops about 50 mV at the stack and bias current, and the dc bench at the five corners gives a highest Vce of 1.454 V (ff_hot) and VX of 1.125 to 1.307 V over the corners.
+     - The supply100, supply300 and supply1000 cases of sp_integration in the integration rows at every corner, and the planted fault supply_feed_rsil (xrfeed drawn in rsil, about 0.44 ohm), which must fail mu_hg_integration. The vce row at every corner.
+   * - Q4
+     - T2's five pins ran across 209 um for a coil of 48 um, so its leads (about 100 um and 80 pH each) were comparable to the windings they feed and were in no netlist.
+     - medium
+     - The pins are regrouped by coil, with the returns and the vss pins between the groups. T2's five pins lie within 69 um, and every lead is 31 to 35 um long and 15.5 to 18.1 pH. ``make floorplan`` writes the leads to ``design/leads.spice`` and ``doc/lead_table.rst``.
+     - ``.ci/run`` fails when the committed lead files differ from what ``make floorplan`` writes; ``tests/test_floorplan.py``.
+   * - Q5
+     - Inside the straps the collector swing is larger than at the pins: at ff_hot in high gain Q1's peak Vce at its own terminals is 1.86 V at -10 dBm and 3.21 V at 0 dBm.
+     - medium
+     - Not built yet. An overdrive bench reading the device-side nodes, and an absolute maximum input where every HBT stays within 1.6 V.
+     - Pending (``design_review_Q5``).
+   * - Q6
+     - The clean-clone CI run took 1962 s and 198.6 CPU-minutes on 8 cores, over the aim of 30 minutes and 160 CPU-minutes. The dc benches ran at steps of 1 ns.
+     - medium
+     - The dc benches take steps of up to 10 ns with a breakpoint grid of 2 ns for the 100 ns after IREF returns. Every bench without a noise analysis solves with KLU, which runs an S-parameter sweep of the extracted amplifier in about 2 s of CPU time instead of 13 s and a dc run in about 7 s instead of 32 to 48 s, with the same figures to at least six digits at tt. The model bench's decks keep the default solver, because their operating points did not converge with KLU. The model bench runs four decks at once and its staircases step by 3 dB around the 1 dB points, which a first clean-clone run of this design (2157 s, 164.4 CPU-minutes) showed to be needed.
+     - The wall and CPU times that ``.ci/run`` prints; the README gives those of the clean-clone run.
+   * - Q7
+     - The model's high-gain input 1 dB point lies above the transistors' staircase at every corner, and a tanh fixes the shape of its knee.
+     - medium
+     - Not built yet. On the core with its returns and leads the agreement is worse in both modes (see the design failures).
+     - Pending (``design_review_Q7``, ip1db_hg_agreement and ip1db_lg_agreement).
+
+Review of stability in place and the patch's states
+---------------------------------------------------
+
+These cases come from a reading of the plan for stability in place and for the patch's states against the landed netlists and the last CI run. V1 to V3 belong to the states of a duty-cycled radar and are not built yet; each stands in ``signoff/pending`` (keys ``design_review_V1`` to ``design_review_V3``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - While disabled the VB2 string hangs on X and draws about 0.9 uA at ff_hot, so a 1 uA disabled current cannot hold X near half the supply.
+     - high
+     - Not built yet. The string's foot opens while disabled and a divider of 5 Mohm or more holds X.
+     - Pending (``design_review_V1``).
+   * - V2
+     - With IREF lost while enabled, the large helper's base is open and its Vce reaches 1.63 to 1.82 V.
+     - high
+     - Not built yet. The sense clamps the helper rail to ground through an hv nmos, with a threshold below the voltage that an arriving IREF gives.
+     - Pending (``design_review_V2`` and vce_iref_loss).
+   * - V3
+     - Q1's swing grows nearly in proportion to the input, so 1.6 V is reached near -14 dBm in high gain at ff_hot.
+     - high
+     - Not built yet. The absolute maximum input is what the transistors hold, at least -14 dBm in high gain and -4 dBm in low gain.
+     - Pending (``design_review_V3``).
+   * - V4
+     - One ground strap from the core to the IP's ground misses the inner loops: a trial with 35 pH at the CXg and CB2 returns took mu at ff_cold to 0.979 in high gain, and every return inside the core was one extracted node.
+     - high
+     - Each bypass return is a net and a pin of its own: ret_b1 (CB1), ret_e1 (CE1), ret_x (CXg with CB2) and ret_vcc (the supply bypass), each with a strap from the drawing (0.78, 0.78, 32.7 and 33.1 pH), and the returns and the vss strap meet only at vsspin outside the core. Substrate ties stay on vss, and LVS sees one substrate net.
+     - The tolerance case of sp_integration, which scales every return strap with the straps, in the integration rows at every corner; the LVS match of ``signoff/lna_core.toml``.
+   * - V5
+     - From 1 GHz down, mu tends to 1 whatever the supply does, because the DC block and T1's grounded primary make both ports nearly lossless there, so mu cannot see the supply loop below 1 GHz.
+     - medium
+     - sp_integration also gives the impedance at the VCC pin from 0.1 to 1 GHz with both RF ports terminated, and the row vcc_rmin_ohm holds its real part at 0 ohm or more.
+     - Row vcc_rmin_ohm at every corner (least 10.9 ohm, ff_hot, in the run of ``signoff sim signoff/lna.toml sp_integration`` at the five corners on this design).

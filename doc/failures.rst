@@ -209,3 +209,38 @@ Core ground as a common impedance
 ---------------------------------
 
 Every net's capacitance to the substrate and the plane returns through the core's ground vss, so the vss strap is common to the output and the input. On the regrouped core, with the return straps scaled to their targets in trial decks of sp_hg at ff_cold, mu fell to 0.69 at 21.5 GHz, inside the band, with vss at 20 pH; |S12| there was -31 dB. With vss at 4.8 pH, mu was 1.02 at 41 GHz. Nine vss pins between the coil groups now bring the vss strap from 60.6 to 11.4 pH.
+
+Ground impedance that no bench could see
+----------------------------------------
+
+The core's ground was named gnd in every block file. ngspice reads that name as node 0 inside every subcircuit, so an inductor placed between the core's ground terminal and the outside ground did nothing, and every figure stayed where it was to the fourth digit. ``tests/cases/kit/ground_node.cir`` shows it on two 1 ohm blocks behind 1 nH: the block with a gnd port reads 1 ohm at 1 GHz and the block with a vss port 6.4 ohm. The core's ground is now vss, its pins meet the return pins at vsspin in ``design/lna.spice``, and vsspin reaches the IP's ground through ``ground_l``. With that, the ground20 case of sp_integration at ff_cold moves the high gain from 18.77 to 19.04 dB and mu at 1 GHz by less than 0.001 (``signoff sim signoff/lna.toml sp_integration`` at the five corners).
+
+X lead common to both stages
+----------------------------
+
+With one lead from the X pin to T2, that lead carried Q1's collector current and Q2's emitter current, as the X strap had before it, and 10 pH there took mu at ff_cold to 0.975 at 53 GHz (design review, Q2). X now feeds the primary and the emitter winding through one lead each, joined only at the pin, and a base stopper of about 6 ohm (xrstop, rppd 33 by 0.5 um) sits at the cold end of Q2's base winding. Before the stopper was drawn, a 6 ohm resistor in Q2's base path in trial decks of sp_integration held mu at 1.039 or more at ff_cold in every integration case, and with the feed resistor shorted in the same decks mu fell to 0.883.
+
+Retune with returns, stopper and leads
+--------------------------------------
+
+On the core with its return straps, the drawn stopper (whose route adds 31 pH to the b2c strap) and the leads, the coils of the RF-strap core gave 11.6 dB of high gain at ss_hot, S11 of -5.5 dB there and 15.9 dB at ff_cold (``signoff sim signoff/lna.toml sp_hg sp_lg noise_hg --corner tt,ss_hot,ff_cold``). A coordinate search over the seven windings on copies of the sp_hg, sp_lg and noise_hg decks at tt, ss_hot and ff_cold moved T1 to a 192 pH primary and a 173.9 pH secondary, T2's base winding to 287 pH and Lc to 154.7 pH. T2's larger base winding grew its outline, which the floorplan turns into leads up to 1.7 pH shorter, and the corners were run again with those leads. The stretch noise figure at tt (3.48 dB against 3.5 dB) and the low gain at ss_cold (7.78 dB against 8 dB) are the closest rows.
+
+KLU in the model bench
+----------------------
+
+KLU runs the S-parameter, tone and dc benches of the extracted amplifier several times faster than ngspice's default solver with the same figures, but .noise does not run with it, so the noise decks keep the default. In the model bench, KLU in the decks of the whole amplifier's staircase and of the two tones stopped the runs: at tt the whole amplifier's staircase failed dynamic and true gmin stepping, and at ss_hot and ff_hot the second stage's two-tone deck exited with an error after a singular matrix (``signoff sim signoff/lna.toml model`` at tt, ss_hot and ff_hot). The model bench keeps the default solver in every deck.
+
+Model agreement on the core with returns and leads
+--------------------------------------------------
+
+On the retuned core the model bench first stopped at every corner, because the low-gain staircase of the whole amplifier compressed by only 0.84 to 0.90 dB at -6 dBm and the input stage's high-gain staircase by only 0.26 dB at -12 dBm at ss_hot. The staircases now go to -2 dBm (whole amplifier, low gain), -6 dBm (input stage, high gain) and 4 dBm (input stage, low gain). The model then lies above the transistors' 1 dB points by 1.34 to 2.22 dB in high gain and 0.81 to 1.49 dB in low gain, and model_gain, which held the stage cascade to the whole amplifier's gain within 0.003 dB on the RF-strap core, reads 0.32 to 0.79 dB (model bench at the five corners). A trial run at tt with every lead at a millionth of its inductance gave a gain error of 0.85 dB and agreement errors of 1.64 and 0.93 dB, so the leads are not the cause. The stage split at c1 no longer reproduces the amplifier with the return straps, the stopper and the retuned windings, and the cause has not been found. ip1db_hg_agreement and ip1db_lg_agreement stand in ``signoff/pending``. The transistors' own 1 dB points keep their margins, -16.4 dBm in high gain at tt against the -22 dBm limit.
+
+Reference chain fault not caught on the retuned core
+----------------------------------------------------
+
+In the first clean-clone run of this design the planted fault reference_chain_tap, which taps the reference chain after its first unit and cuts the stack current to about 1.6 mA, left ip1db_hg inside its limit at every corner: the model gave -16.1 to -19.9 dBm and the transistors' own staircase -18.9 to -21.8 dBm against -22 dBm, while the high gain fell to 12.6 dB at ss_hot. The retuned input stage is more linear, so the rating holds even at a third of the current. The fault stays in with its row and stands in ``signoff/pending`` as a listed miss.
+
+CI over its budget with the model bench
+---------------------------------------
+
+The first clean-clone run of this design took 2157 s of wall time and 164.4 CPU-minutes on 8 cores: 775 s for the rows of ``signoff/lna.toml``, 1006 s for its planted faults, 321 s for ``signoff/lna_rc.toml`` and 31 s for ``signoff/lna_core.toml``. The model bench's thirteen decks at tt took 776 s of CPU time together (all run at once on the 8 cores), and the bench runs ten times, at the five corners for the rows and again under reference_chain_tap, so it took most of the CPU time. Under a planted fault signoff gives each fault two cores, and the model bench's two decks at once set the fault check's wall time. Two changes were tried on copies of the model bench's decks at tt. Steps of 1 ps instead of 0.5 ps moved the transistors' high-gain 1 dB point by 0.37 dB and the input stage's low-gain IIP3 by 1.6 dB, and were dropped. KLU for the whole amplifier's operating point and AC gain ran in under 3 s instead of about 45 s with the same gains at every corner, but under reference_chain_tap at ff_cold its operating point came only from ngspice's transient fallback, which the deck runner refuses, and it was dropped too. The staircases now step by 3 dB around their 1 dB points instead of 2 dB, with six levels each, and the model bench runs four decks at once.
