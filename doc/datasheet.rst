@@ -12,7 +12,9 @@ At DC Q1 is the current sink set by the mirror, and Q2 is an emitter follower wh
 
 The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low or VDDL is missing.
 
-The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 32 um sg13_lv switch from Q1's base to ground, which lowers the gain by 10.1 dB at tt (8.2 dB at ss_hot, 11.2 dB at ff_cold).
+The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 32 um sg13_lv switch from Q1's base to ground, which lowers the gain by 10.0 dB at tt (8.0 dB at ss_hot, 11.2 dB at ff_cold).
+
+The supply enters the core through a feed resistor of 9.55 ohm (xrfeed, rppd 40 by 1.2 um) ahead of the bypassed supply bus, which damps the bus's bypass against the lead that feeds the IP. A base stopper of about 6 ohm (xrstop, rppd 33 by 0.5 um) lies between the cold end of Q2's base winding and CB2. Each loop's bypass returns to a pin of its own (ret_b1 for CB1, ret_e1 for CE1, ret_x for CXg and CB2, ret_vcc for the supply bypass), and the returns meet the core's ground vss only outside the core.
 
 Every capacitor in an RF current path is a cap_rfcmim, whose model carries the plate's and the feed's inductance and its substrate network. Each is sized so that its series resonance lies above the band: CE1 and CB1 are two 30 um plates each (about 37 GHz), each half of CX and CB2 one 36 um plate (about 30 GHz), CDC a 28 um plate and the supply bypass four 30 um plates.
 
@@ -38,12 +40,12 @@ Ports
      - AC coupled
    * - VCC
      - supply
-     - 2.4 to 2.6 V, ramp of 100 ns or slower
-     - stack and bias
+     - 2.4 to 2.6 V, ramp of 100 ns or slower, fed through 0 to 1 nH
+     - stack and bias, through the core's feed resistor
    * - GND
      - ground
-     -
-     - substrate, emitters and bypasses
+     - 0 to 20 pH to the system ground
+     - the IP's ground, where the core's vss pins, its bypass returns, the ports and the coils return
    * - IREF
      - bias input
      - 100 uA into the pin, present whenever EN is high
@@ -88,14 +90,14 @@ Modes and control
      - missing
      - off, as with EN low
 
-The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 139 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes (the model bench's stage decks give the same operating point in both modes at every corner). EN and LOWGAIN are driven at VDDL level.
+The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 134 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes (the model bench's stage decks give the same operating point in both modes at every corner). EN and LOWGAIN are driven at VDDL level.
 
 Measurement conventions
 -----------------------
 
 S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles. Input power is the power available from the 50 ohm source, and the input 1 dB compression point is the available input power at which the gain has fallen 1 dB below its value at -40 dBm.
 
-Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 100 ns after IREF returns, where steps of 3 and 4 ns stopped the run (see the design failures). Against steps of at most 1 ns, dc.vce_max_v moves by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns.
+Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 100 ns after IREF returns, where steps of 3 and 4 ns stopped the run (see the design failures). Against steps of at most 1 ns, dc.vce_max_v moves by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns. The S-parameter, tone and dc benches solve with KLU, which gives the figures of ngspice's default solver to at least six digits at tt in a fraction of the time. The noise benches and the model bench keep the default solver, because .noise does not run with KLU and the model bench's operating points did not converge with it.
 
 Operating conditions and limits of use
 --------------------------------------
@@ -113,36 +115,88 @@ Operating conditions and limits of use
      - -20 to 85 C
    * - IREF
      - 100 uA, present whenever EN is high
+   * - supply lead
+     - 0 to 1 nH between the supply and the VCC pin
+   * - ground connection
+     - 0 to 20 pH between the IP's ground and the system ground
 
-IREF must not be removed while EN is high. When it is lost for 300 ns with EN high (bench dc_iref_loss), the large beta helper settles near its open-base breakdown, 1.64 to 1.83 V on the extracted core, above the 1.5 V limit. That case is open.
+IREF must not be removed while EN is high. When it is lost for 300 ns with EN high (bench dc_iref_loss), the large beta helper settles near its open-base breakdown, 1.63 to 1.82 V on the extracted core, above the 1.5 V limit. That case is open.
 
 Results
 -------
 
-Every figure below comes from the clean-clone run of ``.ci/run`` on this design (``signoff run signoff/lna.toml``, as in ``make signoff``) on the netlist that Magic extracts from the drawn core, with capacitance only, inside the lumped coils, the drawn straps of ``design/straps.spice`` and the wire loads of ``design/lna.spice``. The compression rows, the model's agreement and IIP3 come from the stage model, whose stage benches simulate that same extracted netlist at each corner. The tables are written by ``make datasheet`` (``python3 -m lna.results corners``, ``extras``, ``model`` and ``rc`` with ``--rst``) from that run's ``build/signoff/lna/spec`` and ``build/signoff/lna_rc/spec``. The run's verdict is SIGNOFF OPEN because the two rows in ``signoff/pending`` (vce_iref_loss and ip1db_hg_agreement) are not met. ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction and its own row, gain_hg at every corner, with SIGNOFF PASS.
+Every figure below comes from the clean-clone run of ``.ci/run`` on this design (``signoff run signoff/lna.toml``, as in ``make signoff``) on the netlist that Magic extracts from the drawn core, with capacitance only, inside the lumped coils, the drawn straps and return straps of ``design/straps.spice``, the leads of ``design/leads.spice`` and the wire loads of ``design/lna.spice``. The compression rows, the model's agreement and IIP3 come from the stage model, whose stage benches simulate that same extracted netlist at each corner. The tables are written by ``make datasheet`` (``python3 -m lna.results corners``, ``extras``, ``model``, ``rc`` and ``integration`` with ``--rst``) from that run's ``build/signoff/lna/spec`` and ``build/signoff/lna_rc/spec``. The run's verdict is SIGNOFF OPEN because every item that fails stands in ``signoff/pending``: the rows vce_iref_loss, ip1db_hg_agreement and ip1db_lg_agreement, and the planted fault reference_chain_tap, which ip1db_hg no longer catches. ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction and its own row, gain_hg at every corner, with SIGNOFF PASS.
 
 Rows of the specification at each corner (the last column says whether a figure comes from the extracted netlist or from the model):
 
 .. include:: results_corners.rst
 
-The worst cases on the extracted core, with their margins, are: high gain 14.87 dB at ss_hot (0.87 dB), noise figure 3.99 dB at ss_hot (1.01 dB), S11 -13.85 dB at ss_hot (5.85 dB), mu 1.0053 in high gain and 1.0030 in low gain at ff_cold, low gain 6.99 to 7.53 dB (0.47 dB to the 8 dB limit at ss_cold), and Vce 1.457 V at ff_hot (43 mV). mu is least at 1 GHz at every corner but ff_cold, where both ports reflect nearly all power; at ff_cold it is least near 53 GHz in high gain and 49 GHz in low gain. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.56 dB and the highest Vce 1.384 V. The stretch noise figure of 3.5 dB at typical is met (3.24 dB).
+The worst cases on the extracted core, with their margins, are: high gain 15.47 dB at ss_hot (1.47 dB), noise figure 4.29 dB at ss_hot (0.71 dB), S11 -11.20 dB at ff_cold (3.20 dB), mu 1.0381 in both modes at ff_hot, low gain 7.36 to 7.78 dB (0.22 dB to the 8 dB limit at ss_cold), and Vce 1.454 V at ff_hot (46 mV). mu is least at 1 GHz at every corner, where the DC block and T1's grounded primary make both ports nearly lossless. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 17.02 dB and the highest Vce 1.383 V. The stretch noise figure of 3.5 dB at typical is met with 3.48 dB.
 
-High gain spreads from 14.9 dB (ss_hot) to 18.6 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window and stability allow. The model's input 1 dB compression point is least at ff_cold in high gain, -18.03 dBm (3.97 dB inside the -22 dBm limit), and at ss_cold in low gain, -6.88 dBm (9.12 dB inside -16 dBm). The model's gain lies within 0.003 dB of the transistors' small-signal gain at every corner (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -8.46 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after the first of its nine units and so cuts the stack current to about 1.6 mA, is caught by ip1db_hg in the same run.
+High gain spreads from 15.5 dB (ss_hot) to 18.8 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window, stability and the integration cases allow. The model's input 1 dB compression point is least at ff_cold in high gain, -15.57 dBm (6.43 dB inside the -22 dBm limit), and at ss_cold in low gain, -5.43 dBm (10.57 dB inside -16 dBm), and it lies above the transistors' own points at every corner (see Agreement with the transistors). The model's gain lies 0.32 to 0.79 dB from the transistors' small-signal gain (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -6.15 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after the first of its nine units and so cuts the stack current to about 1.6 mA, is no longer caught by ip1db_hg: the model's point stays at -16.1 to -20.1 dBm and the transistors' staircase gives -18.6 to -22.1 dBm. It stands in ``signoff/pending`` as a listed miss.
 
 RC extraction
 ~~~~~~~~~~~~~
 
-``signoff/lna_rc.toml`` runs sp_hg and noise_hg on the same GDS extracted with wire resistance as well as capacitance, at the five corners, with rows of the project's own: gain_hg_rc at least 14 dB, nf_hg_rc at most 5 dB, s11_hg_rc at most -8 dB and mu_hg_rc at least 1. Its bench sp_tolerance repeats sp_hg with every coil's Q at 10.8 instead of 12 and every strap at 1.3 times its computed inductance, for gain_hg_tolerance (at least 14 dB) and mu_hg_tolerance (at least 1). The RC extraction sees the resistance of the ground, supply and inner nets, but not the straps between the pins and their devices, which come from ``design/straps.spice`` in both configurations. All six rows are met at every corner in the same clean-clone run, and the planted fault base_feed_thin (Q1's base feed drawn as one 0.24 um Metal2 bar, 4.6 ohm in the strap table of the patched drawing) is caught by nf_hg_rc.
+``signoff/lna_rc.toml`` runs sp_hg and noise_hg on the same GDS extracted with wire resistance as well as capacitance, at the five corners, with rows of the project's own: gain_hg_rc at least 14 dB, nf_hg_rc at most 5 dB, s11_hg_rc at most -8 dB and mu_hg_rc at least 1. Its bench sp_tolerance repeats sp_hg with every coil's Q at 10.8 instead of 12 and every strap at 1.3 times its computed inductance, for gain_hg_tolerance (at least 14 dB) and mu_hg_tolerance (at least 1). The RC extraction sees the resistance of the ground, supply and inner nets, but not the straps between the pins and their devices, which come from ``design/straps.spice`` in both configurations. All six rows are met at every corner in the same clean-clone run (least gain 15.18 dB at ss_hot, most NF 4.52 dB at ss_hot, worst S11 -9.75 dB at ff_cold, least mu 1.042 at ff_hot), and the planted fault base_feed_thin (Q1's base feed drawn as one 0.24 um Metal2 bar, 4.6 ohm in the strap table of the patched drawing) is caught by nf_hg_rc.
 
 .. include:: results_rc.rst
 
-On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.14 to +0.04 dB and adds 0.14 to 0.17 dB of NF.
+On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.47 to -0.28 dB and adds 0.19 to 0.23 dB of NF. At ff_cold ngspice found the RC netlist's operating point only by its transient fallback, which signoff notes, and that corner's figures moved by up to 0.03 dB between two runs of the same design.
 
 Bench figures that no row of the specification judges:
 
 .. include:: results_extras.rst
 
-``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.46 to 4.59 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most, and X stays within VCC/2 + 0.1 V +/- 0.15 V (1.155 V at ss_hot is the closest, 5 mV inside).
+``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.43 to 4.55 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most. With the feed resistor's drop, X sits at 1.125 V (ss_hot) to 1.307 V (ff_cold) while enabled.
+
+Integration
+-----------
+
+LNA24 is stable where it is placed as long as its surroundings stay inside the ranges below. The core's ground vss and its four bypass returns leave the core at pins of their own and meet at the IP's ground, which is also where RFIN's and RFOUT's grounds and T1's primary return. The integrator joins that ground to the system ground with 20 pH or less, and feeds VCC through a lead of at most 1 nH (an ideal source is also covered). The coils sit below the core's bottom edge as ``make floorplan`` places them, each 30 um away, with the TopMetal2 leads of the lead table under Layout. A longer lead or another placement of a coil needs the coils to be tuned again.
+
+The bench sp_integration of ``signoff/lna.toml`` runs S-parameters from 1 to 60 GHz at the 25 MHz steps of sp_hg, in both modes, for each case below, and then, with the supply lead replaced by a 1 H choke, the impedance at the VCC pin from 0.1 to 1 GHz with both RF ports terminated in 50 ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what changes from nominal
+   * - nominal
+     - nothing: the drawn straps, the return straps and the leads, coil Q 12, ideal ground and supply
+   * - tolerance
+     - every strap, return strap and lead at 1.3 times its inductance, every coil's Q at 10.8
+   * - ground5, ground10, ground20
+     - 5, 10 and 20 pH between vsspin, where the core's ground pins meet, and the IP's ground
+   * - supply100, supply300, supply1000
+     - VCC fed through 0.1, 0.3 and 1 nH
+
+mu does not fall monotonically with the ground connection, so three values of it are run. Below 1 GHz mu tends to 1 whatever the supply does, because the DC block and T1's grounded primary make both ports nearly lossless there, and the real part of the impedance at the VCC pin stands for it. Its rows, of the project's own, hold at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - mu_hg_integration
+     - ``sp_integration.mu_hg_min``, the least mu from 1 to 60 GHz over the cases, high gain
+     - above 1
+   * - mu_lg_integration
+     - ``sp_integration.mu_lg_min``, the same in low gain
+     - above 1
+   * - gain_hg_integration
+     - ``sp_integration.gain_db``, S21 at 24.125 GHz in the worst case, high gain
+     - at least 14 dB
+   * - vcc_rmin_ohm
+     - ``sp_integration.vcc_rmin_ohm``, the least real part at the VCC pin from 0.1 to 1 GHz, both modes
+     - at least 0 ohm
+
+Figures of each case at each corner, from the same clean-clone run (``make datasheet``, ``python3 -m lna.results integration --rst``):
+
+.. include:: results_integration.rst
+
+Every case keeps mu above 1 at every corner in both modes. The least mu over the cases is 1.0380 (ff_hot, both modes), at 1 GHz as in the nominal case, and the cases move it by less than 0.04: the supply leads raise it at 1 GHz, and the ground connection moves it by less than 0.001. The worst high gain is 14.57 dB at ss_hot in the tolerance case, 0.57 dB above the 14 dB floor and 0.90 dB below the nominal case there, and the 20 pH ground raises the gain by 0.08 to 0.26 dB. The least real part at the VCC pin is 10.9 ohm (ff_hot), near the feed resistor's 9.55 ohm. The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), takes mu_hg_integration to 0.84 at ff_cold in the tolerance case (``signoff sim signoff/lna.toml sp_integration --corner ff_cold`` on the patched drawing), and the fault check of the same clean-clone run catches it.
 
 Stage model
 -----------
@@ -172,7 +226,7 @@ Every node of a stage deck has a DC path, so each operating point is a DC soluti
 
 Zout1 (in each mode) and Zin2 come first from small-signal runs of each stage alone, by a current injected at c1 or into the primary. Each stage deck then runs its operating point (the DC bench), a .noise at 24.125 GHz and a transient staircase of six input levels, each held for 7 periods and measured over its last 3, at 0.5 ps steps. The hold was cut from 8 periods to keep CI within its CPU budget. The gain comes from the lowest level (-40 dBm available), b_sat from a least-squares fit of the levels compressed by 1.5 dB or less, so that the curve holds near the 1 dB point rather than deep in saturation. The power that the input stage delivers into the Zin2 network, divided by the mismatch factor 4 R_out1 R_in2 / |Zout1 + Zin2|^2, is its available output power. The same bench runs the whole amplifier's AC gain and noise figure at 24.125 GHz on the same netlist for the comparison (``model.amplifier_gain_db``, ``model.amplifier_nf_db``), and ``model.gain_err_db`` is the difference from the model's gain.
 
-A two-tone deck of each stage, with the same networks, drives two tones of equal level at 24.125 GHz and 25.130 GHz (a spacing of 24.125/24 GHz). The tones settle for 7 periods of 24.125 GHz and are measured over the following beat period (0.995 ns) at 0.5 ps steps. The products at 2f1 - f2 and 2f2 - f1 each give an intercept (for y = a_1 x + a_3 x^3 the product at 2f1 - f2 is 3/4 a_3 x_1^2 x_2 and is read against the tone at f1), and the stage's IIP3 is their mean in dB, in available power per tone. Each stage is driven about 18 dB below its own 1 dB point at tt:
+A two-tone deck of each stage, with the same networks, drives two tones of equal level at 24.125 GHz and 25.130 GHz (a spacing of 24.125/24 GHz). The tones settle for 7 periods of 24.125 GHz and are measured over the following beat period (0.995 ns) at 0.5 ps steps. The products at 2f1 - f2 and 2f2 - f1 each give an intercept (for y = a_1 x + a_3 x^3 the product at 2f1 - f2 is 3/4 a_3 x_1^2 x_2 and is read against the tone at f1), and the stage's IIP3 is their mean in dB, in available power per tone. Each stage is driven 12 to 28 dB below its own 1 dB point at tt:
 
 .. list-table::
    :header-rows: 1
@@ -183,22 +237,22 @@ A two-tone deck of each stage, with the same networks, drives two tones of equal
      - tanh's IIP3 at tt (dBm)
    * - input, high gain
      - -36
-     - -8.09
-     - -8.64
+     - 1.55
+     - 1.02
    * - second, high gain
      - -20
-     - 10.42
-     - 8.15
+     - 5.61
+     - 5.51
    * - input, low gain
      - -26
-     - 1.02
-     - 0.07
+     - 9.64
+     - 8.44
    * - second, low gain
      - -10
-     - 16.04
-     - 16.27
+     - 7.69
+     - 10.62
 
-The input stage in high gain reads -8.48 dBm at -30 dBm per tone and -7.75 dBm at -42 dBm, where the products lie 68 dB under the tones and the lower and upper figures change places, so that level was not used. Over one beat period the input stage has settled (a run twice as long gives the same intercept within 0.02 dB), but the second stage still reads 0.2 dB lower than over the last beat of the longer run, which moves ``model.iip3_dbm`` by 0.04 dB at tt, to the low side. The figures are from ``signoff sim signoff/lna.toml model --corner tt`` and from single runs of the same decks at tt with the level or the length changed.
+On the RF-strap core, before the returns, the stopper, the leads and the retune, the input stage in high gain read -8.48 dBm at -30 dBm per tone and -7.75 dBm at -42 dBm, where the products lie 68 dB under the tones and the lower and upper figures change places, so that level was not used. Over one beat period the input stage has settled (a run twice as long gives the same intercept within 0.02 dB), but the second stage still reads 0.2 dB lower than over the last beat of the longer run, which moves ``model.iip3_dbm`` by 0.04 dB at tt, to the low side. The figures are from ``signoff sim signoff/lna.toml model --corner tt`` and from single runs of the same decks at tt with the level or the length changed.
 
 Stage parameters at each corner, from the model bench at the five corners (``signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold``), whose gains, noise figures and 1 dB points are those of the sign-off run:
 
@@ -211,7 +265,7 @@ The model holds near the 1 dB point and below. It is memoryless and carries the 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench also runs the whole amplifier from 50 ohm with the sources of ``benches/sweep.spice`` in both modes, each level held for 7 periods and measured over its last 3 like the stage staircases. High gain steps from -40 dBm to -22 dBm and then by 2 dB to -12 dBm, low gain from -40 dBm to -14 dBm and by 2 dB to -6 dBm, so that each staircase passes its 1 dB point at every corner. The transistors' input 1 dB points (``model.ip1db_hg_tr_dbm``, ``model.ip1db_lg_tr_dbm``) are read off the staircase by ``lna/tone.py`` as in the power sweep, and the rows of the project's own hold the model to them:
+The model bench also runs the whole amplifier from 50 ohm with the sources of ``benches/sweep.spice`` in both modes, each level held for 7 periods and measured over its last 3 like the stage staircases. High gain steps from -40 dBm to -23 dBm and then by 3 dB to -11 dBm, low gain from -40 dBm to -14 dBm and by 3 dB to -2 dBm, so that each staircase passes its 1 dB point at every corner, also under the planted fault reference_chain_tap. The input stage's staircases step by 3 or 4 dB and end at -6 dBm in high gain and 4 dBm in low gain, so that some of their levels compress by 0.5 dB at every corner. The steps of 3 dB keep the model bench within CI's CPU budget, and the 1 dB points are interpolated between levels 3 dB apart. The transistors' input 1 dB points (``model.ip1db_hg_tr_dbm``, ``model.ip1db_lg_tr_dbm``) are read off the staircase by ``lna/tone.py`` as in the power sweep, and the rows of the project's own hold the model to them:
 
 .. list-table::
    :header-rows: 1
@@ -243,71 +297,71 @@ Figures of the model bench at the five corners, from the model bench of the same
      - ff_cold
    * - ``model.ip1db_hg_dbm``
      - dBm
-     - -16.18
-     - -14.48
-     - -15.81
-     - -16.11
-     - -18.03
+     - -14.80
+     - -13.63
+     - -14.83
+     - -14.22
+     - -15.57
    * - ``model.ip1db_hg_tr_dbm``
      - dBm
-     - -16.95
-     - -15.28
-     - -16.59
-     - -17.18
-     - -18.19
+     - -16.09
+     - -14.73
+     - -15.96
+     - -16.05
+     - -16.98
    * - ``model.ip1db_hg_err_db``
      - dB
-     - 0.77
-     - 0.80
-     - 0.78
-     - 1.08
-     - 0.16
+     - 1.28
+     - 1.10
+     - 1.12
+     - 1.84
+     - 1.41
    * - ``model.ip1db_lg_dbm``
      - dBm
-     - -6.18
-     - -6.28
-     - -6.88
-     - -6.39
-     - -6.60
+     - -4.39
+     - -5.10
+     - -5.43
+     - -3.98
+     - -3.68
    * - ``model.ip1db_lg_tr_dbm``
      - dBm
-     - -7.00
-     - -7.14
-     - -7.41
-     - -7.26
-     - -7.31
+     - -5.18
+     - -5.88
+     - -5.97
+     - -5.20
+     - -4.90
    * - ``model.ip1db_lg_err_db``
      - dB
-     - 0.81
-     - 0.86
-     - 0.52
-     - 0.87
-     - 0.71
+     - 0.79
+     - 0.78
+     - 0.54
+     - 1.23
+     - 1.21
    * - ``model.gain_lg_err_db``
      - dB
-     - 0.011
-     - 0.010
-     - 0.009
-     - 0.012
-     - 0.008
+     - 0.163
+     - 0.155
+     - 0.211
+     - 0.069
+     - 0.140
    * - ``model.iip3_dbm``
      - dBm
-     - -6.90
      - -5.66
-     - -6.23
-     - -7.67
-     - -8.46
+     - -4.53
+     - -5.37
+     - -5.84
+     - -6.15
    * - ``model.iip3_lg_dbm``
      - dBm
-     - 2.71
-     - 2.31
-     - 2.17
-     - 2.40
-     - 2.60
+     - 2.90
+     - 2.33
+     - 1.82
+     - 3.26
+     - 3.42
 
-ip1db_lg_agreement (0.52 to 0.87 dB) and gain_lg_model (at most 0.012 dB) are met at every corner. ip1db_hg_agreement is met at four corners (0.16 to 0.80 dB) and missed at ff_hot with 1.08 dB, and stands in ``signoff/pending``. On the redrawn core the model's 1 dB point lies above the transistors' at every corner, by 0.16 to 1.08 dB in high gain and 0.52 to 0.87 dB in low gain, so ip1db_hg and ip1db_lg are judged on the optimistic side. The transistors' own points keep wide margins all the same: -18.19 dBm at ff_cold in high gain against the -22 dBm limit, and -7.41 dBm at ss_cold in low gain against -16 dBm.
+gain_lg_model (at most 0.21 dB) is met at every corner. ip1db_hg_agreement (1.10 to 1.84 dB) is missed at every corner and ip1db_lg_agreement (0.54 to 1.23 dB) at ff_hot and ff_cold, and both stand in ``signoff/pending``. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side. The transistors' own points keep wide margins all the same: -16.98 dBm at ff_cold in high gain against the -22 dBm limit, and -5.97 dBm at ss_cold in low gain against -16 dBm.
 
-model_gain (``model.gain_err_db``) compares G_A1 G_T2 with the amplifier's transducer gain, which two-port theory makes equal for any linear cascade, so it checks the bookkeeping of the stage benches rather than the model. The compression rows are the ones that hold the model to the transistors.
+model_gain (``model.gain_err_db``) compares G_A1 G_T2 with the amplifier's transducer gain, which two-port theory makes equal for any linear cascade, so it checks the bookkeeping of the stage benches rather than the model. On this core it reads 0.32 to 0.79 dB, so the stage split at c1 no longer closes that bookkeeping, and the cause has not been found (see the design failures). The compression rows are the ones that hold the model to the transistors.
 
 On the landed core, before the redraw, the whole amplifier was also run with two tones on transistors at tt in high gain, -36 dBm per tone at the stage benches' frequencies and measured as they are (``make two-tone``, which runs ``benches/two_tone.spice`` and the model bench in one ``signoff sim`` run). Its IIP3 is -7.95 dBm (-8.59 dBm from the lower product, -7.31 dBm from the upper), against -9.12 dBm from the model. The tanh's fixed ratio gave -10.10 dBm for the same stages, 2.15 dB under the transistors. The model stayed 1.2 dB on the low side. Its cascade adds both stages' products in phase, the worst case, which the transistors need not reach. ``make two-tone`` was not rerun on the redrawn core.
 
@@ -325,7 +379,7 @@ In high gain the model's gain stays within 0.2 dB of the transistors' up to -12 
 Coils
 -----
 
-The coils were tuned on the extracted core with the drawn straps of ``design/straps.spice`` at tt, ss_hot and ff_cold in both modes, also with every coil's Q at 10.8 and every strap at 1.3 times its inductance. ``design/lna.spice`` gives beside each winding what it sets and its sensitivity at tt: the gain, S11 and noise figure at 24.125 GHz with that winding alone at 0.9 and 1.1 times its value, from copies of the sp_hg and noise_hg decks of ``signoff sim signoff/lna.toml`` on the extracted core. T1's secondary is the sharpest: 10 % either way moves the S11 minimum by 1.2 to 1.4 GHz out of the band. Every net between the core and a coil carries an estimated 15 fF. Compared with the landed core, T2's primary is smaller because the 89 pH collector strap now lies in series with it, and Le is larger because the drawn emitter straps carry 9 pH where 30 pH had been assumed.
+The coils were tuned on the extracted core with the drawn straps of ``design/straps.spice``, the return straps and the leads of ``design/leads.spice`` at tt, ss_hot and ff_cold in both modes, and checked over the cases of the integration bench. ``design/lna.spice`` gives beside each winding what it sets and its sensitivity at tt: the gain, S11 and noise figure at 24.125 GHz with that winding alone at 0.9 and 1.1 times its value, from copies of the sp_hg and noise_hg decks of ``signoff sim signoff/lna.toml`` on the extracted core. T1's secondary is the sharpest: 10 % either way moves the S11 minimum from 24.4 GHz to 25.3 and 23.5 GHz. Every net between the core and a coil carries an estimated 15 fF. T2's primary is small because the 86 pH collector strap and a 17 pH lead lie in series with it, and its base winding is large because the 71 pH b2c strap and the stopper lie in series with its cold end.
 
 .. list-table::
    :header-rows: 1
@@ -333,20 +387,20 @@ The coils were tuned on the extracted core with the drawn straps of ``design/str
    * - coil
      - inductance
    * - T1 primary, secondary
-     - 160.2 pH, 223 pH
+     - 192 pH, 173.9 pH
    * - Le
-     - 56.6 pH
+     - 56 pH
    * - T2 primary, emitter secondary, base secondary
-     - 133.6 pH, 121.5 pH, 184.6 pH
+     - 149.6 pH, 84.7 pH, 287 pH
    * - Lc
-     - 258.5 pH
+     - 154.7 pH
 
 Crossings
 ---------
 
 .. include:: crossings_table.rst
 
-No block stopped working and no row was missed at the crossings.
+No block stopped working and no row was missed at the crossings (``make crossings`` on this design).
 
 Layout
 ------

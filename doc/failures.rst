@@ -233,12 +233,12 @@ KLU runs the S-parameter, tone and dc benches of the extracted amplifier several
 Model agreement on the core with returns and leads
 --------------------------------------------------
 
-On the retuned core the model bench first stopped at every corner, because the low-gain staircase of the whole amplifier compressed by only 0.84 to 0.90 dB at -6 dBm and the input stage's high-gain staircase by only 0.26 dB at -12 dBm at ss_hot. The staircases now go to -2 dBm (whole amplifier, low gain), -6 dBm (input stage, high gain) and 4 dBm (input stage, low gain). The model then lies above the transistors' 1 dB points by 1.34 to 2.22 dB in high gain and 0.81 to 1.49 dB in low gain, and model_gain, which held the stage cascade to the whole amplifier's gain within 0.003 dB on the RF-strap core, reads 0.32 to 0.79 dB (model bench at the five corners). A trial run at tt with every lead at a millionth of its inductance gave a gain error of 0.85 dB and agreement errors of 1.64 and 0.93 dB, so the leads are not the cause. The stage split at c1 no longer reproduces the amplifier with the return straps, the stopper and the retuned windings, and the cause has not been found. ip1db_hg_agreement and ip1db_lg_agreement stand in ``signoff/pending``. The transistors' own 1 dB points keep their margins, -16.4 dBm in high gain at tt against the -22 dBm limit.
+On the retuned core the model bench first stopped at every corner, because the low-gain staircase of the whole amplifier compressed by only 0.84 to 0.90 dB at -6 dBm and the input stage's high-gain staircase by only 0.26 dB at -12 dBm at ss_hot. The staircases now reach -11 dBm (whole amplifier, high gain), -2 dBm (whole amplifier, low gain), -6 dBm (input stage, high gain) and 4 dBm (input stage, low gain), in 3 dB steps around the 1 dB points (see the note on CI time). The model then lies above the transistors' 1 dB points by 1.10 to 1.84 dB in high gain and 0.54 to 1.23 dB in low gain, and model_gain, which held the stage cascade to the whole amplifier's gain within 0.003 dB on the RF-strap core, reads 0.32 to 0.79 dB (``signoff sim signoff/lna.toml model`` at the five corners). A trial run at tt with every lead at a millionth of its inductance gave a gain error of 0.85 dB and agreement errors of 1.64 and 0.93 dB (with 2 dB steps), so the leads are not the cause. The stage split at c1 no longer reproduces the amplifier with the return straps, the stopper and the retuned windings, and the cause has not been found. ip1db_hg_agreement and ip1db_lg_agreement stand in ``signoff/pending``. The transistors' own 1 dB points keep their margins, -16.98 dBm in high gain at ff_cold against the -22 dBm limit and -5.97 dBm in low gain at ss_cold against -16 dBm.
 
 Reference chain fault not caught on the retuned core
 ----------------------------------------------------
 
-In the first clean-clone run of this design the planted fault reference_chain_tap, which taps the reference chain after its first unit and cuts the stack current to about 1.6 mA, left ip1db_hg inside its limit at every corner: the model gave -16.1 to -19.9 dBm and the transistors' own staircase -18.9 to -21.8 dBm against -22 dBm, while the high gain fell to 12.6 dB at ss_hot. The retuned input stage is more linear, so the rating holds even at a third of the current. The fault stays in with its row and stands in ``signoff/pending`` as a listed miss.
+In the first clean-clone run of this design the planted fault reference_chain_tap, which taps the reference chain after its first unit and cuts the stack current to about 1.6 mA, left ip1db_hg inside its limit at every corner: the model gave -16.1 to -19.9 dBm against -22 dBm, and the transistors' own staircase -18.9 to -21.8 dBm, while the high gain fell to 12.6 dB at ss_hot. With the staircases in 3 dB steps the second clean-clone run gave -16.1 to -20.1 dBm from the model and -18.6 to -22.1 dBm from the transistors. The retuned input stage is more linear, so the model's rating holds even at about a third of the current. The fault stays in with its row and stands in ``signoff/pending`` as a listed miss.
 
 CI over its budget with the model bench
 ---------------------------------------

@@ -33,38 +33,44 @@ The coils are lumped models (Q of 12 at 24.125 GHz from an RL ladder, k = 0.7 wi
 
 ## Results
 
-Every row of the amplifier is judged on the netlist extracted from the drawn core (capacitance only), with the RF straps of `design/straps.spice` between the core and the lumped coils. The figures were made by the clean-clone run of `.ci/run` on the design of this commit (`signoff run signoff/lna.toml`, the first part of `make signoff`), at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`, and its last column says which netlist made each figure. The compression rows, the model's agreement and IIP3 come from the stage model (`lna/model.py`), whose parameters the command bench `model` (`python3 -m lna.stages`) takes from stage benches on the same extracted netlist at each corner. The run's verdict is SIGNOFF OPEN, because the two rows of the project's own in `signoff/pending` are not met.
+Every row of the amplifier is judged on the netlist extracted from the drawn core (capacitance only), with the RF straps and return straps of `design/straps.spice` between the core and the lumped coils and the coils' leads of `design/leads.spice`. The figures were made by the clean-clone run of `.ci/run` on the design of this commit (`signoff run signoff/lna.toml`, the first part of `make signoff`), at the five corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is written by `python3 -m lna.results summary` from that run's `build/signoff/lna/spec/values.csv`, and its last column says which netlist made each figure. The compression rows, the model's agreement and IIP3 come from the stage model (`lna/model.py`), whose parameters the command bench `model` (`python3 -m lna.stages`) takes from stage benches on the same extracted netlist at each corner. The run's verdict is SIGNOFF OPEN, because every item that fails stands in `signoff/pending`.
 
 | row | figure | limit | typical | worst (where) | from |
 |---|---|---|---|---|---|
-| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 16.908 | 14.869 (ss_hot) | extracted |
-| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 3.2363 | 3.9878 (ss_hot) | extracted |
-| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -25.107 | -13.851 (ss_hot) | extracted |
-| mu_hg (binding) | sp_hg.mu_min | ≥ 1 | 1.0096 | 1.0053 (ff_cold) | extracted |
-| mu_lg (binding) | sp_lg.mu_min | ≥ 1 | 1.0096 | 1.003 (ff_cold) | extracted |
-| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 7.0314 | 7.5288 (ss_cold) | extracted |
-| ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | -16.176 | -18.028 (ff_cold) | model (extracted stages) |
-| ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | -6.1848 | -6.8839 (ss_cold) | model (extracted stages) |
-| pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.861 | 12.861 (tt) | extracted |
-| vce (binding) | dc.vce_max_v | ≤ 1.5 V | 1.3806 | 1.4569 (ff_hot) | extracted |
-| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 16.865 | 16.865 (tt) | extracted |
-| function (binding) | tran.gain_hg_db | ≥ 14 dB | 16.865 | 14.819 (ss_hot) | extracted |
-| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 121.69 | 139.32 (ss_hot) | extracted |
-| model_gain (binding) | model.gain_err_db | ≤ 1 dB | 0.0012702 | 0.0027345 (ss_hot) | model (extracted stages) |
-| vce_mismatch (binding) | dc.vce_max_v | ≤ 1.5 V |  | 1.3838 (tt sample 2) | extracted |
-| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.559 (tt sample 22) | extracted |
-| iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | -6.9039 | -8.4573 (ff_cold) | model (extracted stages) |
-| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 3.2363 | 3.2363 (tt) | extracted |
+| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 17.384 | 15.472 (ss_hot) | extracted |
+| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 3.4777 | 4.2897 (ss_hot) | extracted |
+| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -20.352 | -11.197 (ff_cold) | extracted |
+| mu_hg (binding) | sp_hg.mu_min | ≥ 1 | 1.0474 | 1.0381 (ff_hot) | extracted |
+| mu_lg (binding) | sp_lg.mu_min | ≥ 1 | 1.0474 | 1.0381 (ff_hot) | extracted |
+| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 7.3623 | 7.7757 (ss_cold) | extracted |
+| ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | -14.803 | -15.571 (ff_cold) | model (extracted stages) |
+| ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | -4.3896 | -5.4337 (ss_cold) | model (extracted stages) |
+| pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.809 | 12.809 (tt) | extracted |
+| vce (binding) | dc.vce_max_v | ≤ 1.5 V | 1.3782 | 1.4541 (ff_hot) | extracted |
+| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 17.353 | 17.353 (tt) | extracted |
+| function (binding) | tran.gain_hg_db | ≥ 14 dB | 17.353 | 15.427 (ss_hot) | extracted |
+| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 118.23 | 134.45 (ss_hot) | extracted |
+| model_gain (binding) | model.gain_err_db | ≤ 1 dB | 0.56251 | 0.78798 (ff_cold) | model (extracted stages) |
+| vce_mismatch (binding) | dc.vce_max_v | ≤ 1.5 V |  | 1.3834 (tt sample 30) | extracted |
+| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 17.016 (tt sample 12) | extracted |
+| iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | -5.6578 | -6.1479 (ff_cold) | model (extracted stages) |
+| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 3.4777 | 3.4777 (tt) | extracted |
 
-The core's drawn straps are sized for RF current, and the resistance and inductance of each strap between a pin and its device come from its drawn dimensions (`doc/strap_table.rst`, written by `make layout`). The same benches on an RC extraction of the core (`signoff run signoff/lna_rc.toml`, same run) meet the rows of the project's own at every corner: high gain at least 14.90 dB (ss_hot, limit 14 dB), NF at most 4.15 dB (ss_hot, limit 5 dB), S11 at most -11.54 dB (ff_cold, limit -8 dB) and mu at least 1.0094 (ff_cold). With every coil's Q at 10.8 and every strap at 1.3 times its inductance, on the RC extraction, the gain is at least 14.95 dB and mu at least 1.0098. The planted thin base feed (fault base_feed_thin, a 0.24 um Metal2 feed of 4.6 ohm) is caught by nf_hg_rc. The datasheet gives the capacitance-only and RC figures side by side at each corner.
+The core's ground is the net vss, and each bypass loop returns to a pin of its own (ret_b1, ret_e1, ret_x, ret_vcc), so that the ground and the returns can carry the impedances of the drawing and of the integrator's connection. ngspice reads a node named gnd as node 0 inside every subcircuit, which is why no block file names a ground gnd. The supply enters the core through a 9.55 ohm feed resistor that damps the supply bypass against the supply lead, and a base stopper of about 6 ohm sits at the cold end of Q2's base winding.
 
-The project adds rows of its own in `signoff/lna.toml`. vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V), the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high, is missed at every corner (1.66 V at tt, 1.83 V at ff_hot) and stands in `signoff/pending`; the datasheet requires IREF whenever EN is high. Three rows hold the stage model to the transistors at every corner, each at most 1 dB: ip1db_hg_agreement and ip1db_lg_agreement (the model's input 1 dB point against a power staircase of the whole amplifier that the model bench runs in each mode) and gain_lg_model (the model's low gain against the AC gain). ip1db_lg_agreement (0.87 dB at ff_hot at most) and gain_lg_model (0.012 dB) are met. ip1db_hg_agreement is met at four corners (0.16 to 0.80 dB) and missed at ff_hot with 1.08 dB, and stands in `signoff/pending`. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side; the transistors' own points are -18.19 dBm at worst in high gain (ff_cold) and -7.41 dBm in low gain (ss_cold). The planted faults are caught: x_divider_to_vcc by vce, reference_chain_tap (the reference chain tapped after its first unit, about 1.6 mA of stack current) by ip1db_hg, emitter_stack_missing by the drawn core's LVS, and base_feed_thin by nf_hg_rc.
+The bench sp_integration runs both modes over the integrator's parasitics: every strap, return strap and lead at 1.3 times with coil Q 10.8; 5, 10 and 20 pH between the core's ground pins and the IP's ground; VCC fed through 0.1, 0.3 and 1 nH; and the impedance at the VCC pin from 0.1 to 1 GHz with both ports terminated. Its rows of the project's own are met at every corner in the same run: mu_hg_integration and mu_lg_integration (least mu over the cases, above 1) at least 1.0380 (ff_hot), gain_hg_integration (S21 at 24.125 GHz in the worst case, at least 14 dB) at least 14.57 dB (ss_hot, tolerance case, 0.57 dB of margin), and vcc_rmin_ohm (at least 0) at least 10.95 ohm (ff_hot). The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), is caught by mu_hg_integration. The datasheet's Integration section gives what the IP needs from its surroundings and the figures of every case.
 
-The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 14.87 dB at ss_hot) give SIGNOFF PASS. The core measures 553 by 203.8 um, 112,701 um² (`lna_core.area_um2` of that run).
+The resistance and inductance of each strap between a pin and its device come from its drawn dimensions (`doc/strap_table.rst`, written by `make layout`), and those of each lead from the floorplan (`doc/lead_table.rst`, written by `make floorplan`). The same benches on an RC extraction of the core (`signoff run signoff/lna_rc.toml`, same run) meet the rows of the project's own at every corner: high gain at least 15.18 dB (ss_hot, limit 14 dB), NF at most 4.52 dB (ss_hot, limit 5 dB), S11 at most -9.75 dB (ff_cold, limit -8 dB) and mu at least 1.042 (ff_hot). With every coil's Q at 10.8 and every strap at 1.3 times its inductance, on the RC extraction, the gain is at least 15.17 dB and mu at least 1.043. At ff_cold the RC extraction's operating point came from ngspice's transient fallback, and that corner's figures moved by up to 0.03 dB between two runs of the same design. The planted thin base feed (fault base_feed_thin) is caught by nf_hg_rc.
 
-That clean-clone run of `.ci/run` took 1851 s of wall time and 12170 s of user CPU time (202.8 CPU-minutes) on 8 cores: 1574 s for `signoff/lna.toml`, 32 s for `signoff/lna_core.toml` and 226 s for `signoff/lna_rc.toml`. That misses the aim of 30 minutes and 160 CPU-minutes. The tone bench was cut to 3 ns and the model's staircases to 7 periods a level. The dc benches, which run 45 times in CI (30 of them mismatch samples), had steps of at most 1 ns in that run, because at 3 and 4 ns they stopped on a time step too small as IREF returns. They now hold a breakpoint every 2 ns for 100 ns after IREF returns and take steps of up to 10 ns elsewhere (see the design failures), which cuts a dc run from 106 to 159 s of user CPU time to 32 to 48 s. CI has not been timed again with them.
+The project adds rows of its own in `signoff/lna.toml` beside the integration rows. vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V), the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high, is missed at every corner (1.63 V at ff_cold, 1.82 V at ff_hot) and stands in `signoff/pending`; the datasheet requires IREF whenever EN is high. Three rows hold the stage model to the transistors at every corner, each at most 1 dB: ip1db_hg_agreement and ip1db_lg_agreement (the model's input 1 dB point against a power staircase of the whole amplifier that the model bench runs in each mode) and gain_lg_model (the model's low gain against the AC gain). gain_lg_model is met (0.21 dB at most). ip1db_hg_agreement (1.10 to 1.84 dB, missed at every corner) and ip1db_lg_agreement (0.54 to 1.23 dB, missed at ff_hot and ff_cold) stand in `signoff/pending`: on the core with its return straps, stopper and leads the stage split at c1 no longer reproduces the whole amplifier's gain (model_gain 0.32 to 0.79 dB, against 0.003 dB on the RF-strap core), and the cause has not been found. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side; the transistors' own points are -16.98 dBm at worst in high gain (ff_cold) and -5.97 dBm in low gain (ss_cold), against -22 and -16 dBm.
 
-The figures at each corner, the RF straps, the ground and its estimates, the floorplan with the coils' outlines, and the bench figures that no row judges are in the datasheet. The crossings of the specification's ranges (`make crossings`, run on this design) are all met.
+The planted faults x_divider_to_vcc (caught by vce), supply_feed_rsil (mu_hg_integration), emitter_stack_missing (the drawn core's LVS) and base_feed_thin (nf_hg_rc) are caught. reference_chain_tap (the reference chain tapped after its first unit, about 1.6 mA of stack current) is no longer caught by ip1db_hg on the retuned core: the model gives -16.1 to -20.1 dBm, inside the -22 dBm limit, while the high gain falls to 12.6 dB at ss_hot. It stays in as a listed miss in `signoff/pending`. The cases Q5, Q7 and V1 to V3 of the design review (overdrive at the transistors' terminals, the model's knee, the disabled current with X held, the clamp for IREF loss and the input rating) are not built yet and stand in `signoff/pending` under keys of their own.
+
+The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 15.47 dB at ss_hot) give SIGNOFF PASS. The core measures 492 by 248.8 um, 122,410 um² (`lna_core.area_um2` of that run).
+
+That clean-clone run of `.ci/run` took 1471 s of wall time and 8829 s of user CPU time (147.1 CPU-minutes) on 8 cores: 1216 s for `signoff/lna.toml` (569 s for its rows, 646 s for its planted faults), 25 s for `signoff/lna_core.toml` and 211 s for `signoff/lna_rc.toml`, inside the aim of 30 minutes and 160 CPU-minutes. `.ci/run` prints both figures at its end. The benches without a noise analysis solve with KLU, the dc benches take steps of up to 10 ns with a breakpoint grid after IREF returns, and the model bench runs four decks at once with staircases in 3 dB steps. The first clean-clone run of this design, with 2 dB staircases and two decks at once, took 2157 s and 164.4 CPU-minutes.
+
+The figures at each corner, the integration cases, the RF straps and leads, the ground and its returns, the floorplan with the coils' outlines, and the bench figures that no row judges are in the datasheet. The crossings of the specification's ranges (`make crossings`, run on this design) are all met.
 
 ![layout of lna_core](doc/figures/layout.png)
 
@@ -93,7 +99,7 @@ Other targets:
 | `make floorplan` | the picture of the core with each coil's outline beside its pins and the leads between them, and the leads' values in `design/leads.spice` and `doc/lead_table.rst`; it fails when another pin lies between one coil's pins, two coil outlines overlap or a lead cannot be placed |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which calls `make test`, `make layout` and `make floorplan`, fails when the committed strap or lead files differ from what those targets write, then runs `signoff run` on each configuration in `signoff/`, and prints each configuration's wall time, `signoff/pending` and the whole wall time.
+CI runs `.ci/run`, which calls `make test`, `make layout` and `make floorplan`, fails when the committed strap or lead files differ from what those targets write, then runs `signoff run` on each configuration in `signoff/`, and prints each configuration's wall time, `signoff/pending`, the whole wall time and the CPU time of every command it ran.
 
 ## Layout of the project
 
