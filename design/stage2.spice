@@ -26,9 +26,9 @@ xcb2 b2cc ret_x vss cap_rfcmim w=36u l=36u wfeed=30u
 * base feed, 1 kohm drops at most 32 mV of Q2's base current
 xrb2 vb2 b2cc vss rppd w=0.5u l=1.85u b=0
 
-* base stopper, about 6 ohm in series with the cold end of the base winding: damps Q2's
-* base-emitter loop where a supply lead or the integrator's ground would make it oscillate
-* near 34 to 50 GHz, for about 0.3 dB of gain at ss_hot
+* base stopper, about 6 ohm in series with the cold end of the base winding, damps Q2's
+* base-emitter loop for 0.27 dB of gain at ss_hot; shorted, mu at ff_cold falls to 0.78 near
+* 19 GHz, and to 0.42 with a 0.3 nH supply lead
 xrstop b2c b2cc vss rppd w=33u l=0.5u b=0
 
 .ends stage2

@@ -218,7 +218,7 @@ The core's ground was named gnd in every block file. ngspice reads that name as 
 X lead common to both stages
 ----------------------------
 
-With one lead from the X pin to T2, that lead carried Q1's collector current and Q2's emitter current, as the X strap had before it, and 10 pH there took mu at ff_cold to 0.975 at 53 GHz (design review, Q2). X now feeds the primary and the emitter winding through one lead each, joined only at the pin, and a base stopper of about 6 ohm (xrstop, rppd 33 by 0.5 um) sits at the cold end of Q2's base winding. Before the stopper was drawn, a 6 ohm resistor in Q2's base path in trial decks of sp_integration held mu at 1.039 or more at ff_cold in every integration case, and with the feed resistor shorted in the same decks mu fell to 0.883.
+With one lead from the X pin to T2, that lead carried Q1's collector current and Q2's emitter current, as the X strap had before it, and 10 pH there took mu at ff_cold to 0.975 at 53 GHz (design review, Q2). X now feeds the primary and the emitter winding through one lead each, joined only at the pin, and a base stopper of about 6 ohm (xrstop, rppd 33 by 0.5 um) sits at the cold end of Q2's base winding. On the retuned core, with the stopper shorted in trial decks (its rppd 1000 times wider), mu at ff_cold falls to 0.78 at 19.1 GHz in high gain, to 0.74 with 20 pH of ground and to 0.42 with a 0.3 nH supply lead, and the stopper costs 0.27 dB of gain at ss_hot (15.74 against 15.47 dB). Before the stopper was drawn, a 6 ohm resistor in Q2's base path in trial decks of sp_integration held mu at 1.039 or more at ff_cold in every integration case, and with the feed resistor shorted in the same decks mu fell to 0.883.
 
 Retune with returns, stopper and leads
 --------------------------------------
@@ -244,3 +244,8 @@ CI over its budget with the model bench
 ---------------------------------------
 
 The first clean-clone run of this design took 2157 s of wall time and 164.4 CPU-minutes on 8 cores: 775 s for the rows of ``signoff/lna.toml``, 1006 s for its planted faults, 321 s for ``signoff/lna_rc.toml`` and 31 s for ``signoff/lna_core.toml``. The model bench's thirteen decks at tt took 776 s of CPU time together (all run at once on the 8 cores), and the bench runs ten times, at the five corners for the rows and again under reference_chain_tap, so it took most of the CPU time. Under a planted fault signoff gives each fault two cores, and the model bench's two decks at once set the fault check's wall time. Two changes were tried on copies of the model bench's decks at tt. Steps of 1 ps instead of 0.5 ps moved the transistors' high-gain 1 dB point by 0.37 dB and the input stage's low-gain IIP3 by 1.6 dB, and were dropped. KLU for the whole amplifier's operating point and AC gain ran in under 3 s instead of about 45 s with the same gains at every corner, but under reference_chain_tap at ff_cold its operating point came only from ngspice's transient fallback, which the deck runner refuses, and it was dropped too. The staircases now step by 3 dB around their 1 dB points instead of 2 dB, with six levels each, and the model bench runs four decks at once.
+
+RC operating point at ff_cold
+-----------------------------
+
+On the RC extraction at ff_cold, ngspice finds the operating point of sp_hg and sp_tolerance (and in one of two runs of noise_hg) only by its transient fallback, after dynamic and true gmin stepping and source stepping fail at nodes of the bias block, and signoff notes it. Two clean-clone runs of the same design gave 18.306 and 18.336 dB of gain there, and the other corners agree to 0.0002 dB. The figures at ff_cold lie far inside their limits, and the cause is not yet found. A nodeset or a start-up state for the bias block has not been tried.
