@@ -22,15 +22,20 @@ vvddl vddl 0 pwl(0 0 2u 0 2.1u {vddl})
 * reference current: present during the ramp, removed at 3 us, back at 5 us
 iiref 0 iref pwl(0 {iref_ua*1u} 3u {iref_ua*1u} 3.01u 0 5u 0 5.01u {iref_ua*1u})
 
-* breakpoints every 2 ns for 100 ns after IREF returns, where steps of 3 or 4 ns stopped the
-* run on a time step too small; the rest of the run takes steps of up to 10 ns
-vgrid grid 0 pwl(5u 0 5.002u 0 5.004u 0 5.006u 0 5.008u 0 5.01u 0 5.012u 0 5.014u 0
-+ 5.016u 0 5.018u 0 5.02u 0 5.022u 0 5.024u 0 5.026u 0 5.028u 0 5.03u 0
-+ 5.032u 0 5.034u 0 5.036u 0 5.038u 0 5.04u 0 5.042u 0 5.044u 0 5.046u 0
-+ 5.048u 0 5.05u 0 5.052u 0 5.054u 0 5.056u 0 5.058u 0 5.06u 0 5.062u 0
-+ 5.064u 0 5.066u 0 5.068u 0 5.07u 0 5.072u 0 5.074u 0 5.076u 0 5.078u 0
-+ 5.08u 0 5.082u 0 5.084u 0 5.086u 0 5.088u 0 5.09u 0 5.092u 0 5.094u 0
-+ 5.096u 0 5.098u 0 5.1u 0)
+* breakpoints every 2 ns for 100 ns after IREF returns and after the last EN rise, where the
+* mirror starts and steps of 3 to 10 ns stopped the run on a time step too small; the rest of
+* the run takes steps of up to 10 ns
+vgrid grid 0 pwl(5u 0 5.002u 0 5.004u 0 5.006u 0 5.008u 0 5.010u 0 5.012u 0 5.014u 0
++ 5.016u 0 5.018u 0 5.020u 0 5.022u 0 5.024u 0 5.026u 0 5.028u 0 5.030u 0 5.032u 0 5.034u 0
++ 5.036u 0 5.038u 0 5.040u 0 5.042u 0 5.044u 0 5.046u 0 5.048u 0 5.050u 0 5.052u 0 5.054u 0
++ 5.056u 0 5.058u 0 5.060u 0 5.062u 0 5.064u 0 5.066u 0 5.068u 0 5.070u 0 5.072u 0 5.074u 0
++ 5.076u 0 5.078u 0 5.080u 0 5.082u 0 5.084u 0 5.086u 0 5.088u 0 5.090u 0 5.092u 0 5.094u 0
++ 5.096u 0 5.098u 0 5.100u 0 10u 0 10.002u 0 10.004u 0 10.006u 0 10.008u 0 10.010u 0
++ 10.012u 0 10.014u 0 10.016u 0 10.018u 0 10.020u 0 10.022u 0 10.024u 0 10.026u 0 10.028u 0
++ 10.030u 0 10.032u 0 10.034u 0 10.036u 0 10.038u 0 10.040u 0 10.042u 0 10.044u 0 10.046u 0
++ 10.048u 0 10.050u 0 10.052u 0 10.054u 0 10.056u 0 10.058u 0 10.060u 0 10.062u 0 10.064u 0
++ 10.066u 0 10.068u 0 10.070u 0 10.072u 0 10.074u 0 10.076u 0 10.078u 0 10.080u 0 10.082u 0
++ 10.084u 0 10.086u 0 10.088u 0 10.090u 0 10.092u 0 10.094u 0 10.096u 0 10.098u 0 10.100u 0)
 rgrid grid 0 1k
 
 * EN: high at 3.5 us, low at 7 us, high at 10 us (t_on edge), low at 15 us

@@ -101,11 +101,13 @@ xmpi2 off2 on2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 xmni2 off2 on2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * reference dump
-* ddelay follows d through 80 ns, so the mirror starts after VB2 is up and IREF collapses
-* only after the helper rail has dropped. Its capacitor returns to VCC to track the ramp.
-* 100 kohm and 0.79 pF
+* ddelay follows d through about 30 ns, so the mirror starts after VB2 is up and IREF
+* collapses only after the helper rail has dropped. Its capacitor returns to ground, so a
+* supply ramp with EN already high cannot lift ddelay and take IREF. While EN is low, d
+* follows VCC, and 30 ns is short enough for ddelay to take IREF early in a 100 ns ramp.
+* 100 kohm and 0.3 pF
 xrdd d ddelay vss rppd w=0.5u l=192u b=0
-xcdd ddelay vcc cap_cmim w=23u l=23u
+xcdd ddelay vss cap_cmim w=14u l=14u
 * 4 um sinks all of IREF below the helpers' threshold
 xmiref iref ddelay vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 
