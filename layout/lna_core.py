@@ -477,22 +477,23 @@ def draw_gain_step():
     stack("metal1", "metal5", 229, minus[1] + 0.4, 232.5, minus[3] - 0.4)
     box("metal1", 229, minus[1] + 0.4, 235.87, minus[3] - 0.4)
     device("rppd", 237, 10, rotation=90, w="36u", l="1u", b=0)
-    device("nmos", 241, 20, w="32u", l="0.13u", ng=16)
+    device("nmos", 241, 20, w="44u", l="0.13u", ng=16)
+    top = 20 + 44 / 16
     stripes = [241.07 + 0.51 * k for k in range(17)]
     for k, x in enumerate(stripes):
         if k % 2:
-            box("metal1", x, 22, x + 0.16, 23.6)
+            box("metal1", x, top, x + 0.16, top + 1.6)
         else:
             box("metal1", x, 18.8, x + 0.16, 20)
-    box("metal1", 237.13, 23.2, stripes[15] + 0.16, 23.6)
+    box("metal1", 237.13, top + 1.2, stripes[15] + 0.16, top + 1.6)
     box("metal1", stripes[0], 18.8, stripes[16] + 0.16, 19.2)
     box("metal1", 244, 9, 246, 19.2)
     vias("via1", 244, 9, 246, 11)
-    box("gatpoly", 241.34, 22.1, 250.5, 22.5)
-    box("cont", 250.27, 22.27, 250.43, 22.43)
-    box("metal1", 250.2, 22.22, 252.48, 22.48)
+    box("gatpoly", 241.34, top + 0.1, 250.5, top + 0.5)
+    box("cont", 250.27, top + 0.27, 250.43, top + 0.43)
+    box("metal1", 250.2, top + 0.22, 252.48, top + 0.48)
     device("rppd", 252, 24, w="0.5u", l="10u", b=0)
-    box("metal1", 252.02, 22.22, 252.48, 23.87)
+    box("metal1", 252.02, top + 0.22, 252.48, 23.87)
     box("metal1", 251.8, 34.13, 253.0, 35.4)
     stack("metal1", "metal4", 251.8, 34.13, 253.0, 35.4)
     box("metal4", 251.8, 34.13, 253.0, 46.4)
