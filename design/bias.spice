@@ -82,8 +82,9 @@ xrxt vcc x vss rppd w=0.5u l=119u b=0
 xrxb x vss vss rppd w=0.5u l=119u b=0
 
 * enable
-* Each enable node is pulled up to VCC and released by EN, so the bias stays off when
-* VDDL is missing.
+* Each enable node is pulled up to VCC and released by EN, so EN low keeps the bias off
+* with or without VDDL. VDDL feeds only the VB1 pull-down, so EN high turns the bias on
+* even when VDDL is missing.
 * 200 kohm pull-ups draw 12 uA each, only while EN is high; 4 um switches pull down at EN = 1.08 V
 xrd vcc d vss rppd w=0.5u l=385u b=0
 xmen d en vss vss sg13_hv_nmos w=4u l=0.45u ng=2

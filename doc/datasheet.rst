@@ -10,7 +10,7 @@ Two npn13G2 common-emitter stages are stacked on one bias current of 4.5 mA, so 
 
 At DC Q1 is the current sink set by the mirror, and Q2 is an emitter follower whose base sits at VB2, so X sits one Vbe below VB2. Q2's base cold end is bypassed to ground, which keeps the follower stiff at the enable edges. Every bypass at X is split equally between GND and VCC, so X follows a supply ramp.
 
-The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low or VDDL is missing.
+The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low, with or without VDDL, and EN high turns it on even when VDDL is missing.
 
 The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 32 um sg13_lv switch from Q1's base to ground, which lowers the gain by 10.0 dB at tt (8.0 dB at ss_hot, 11.2 dB at ff_cold).
 
@@ -85,7 +85,7 @@ Modes and control
      - high
      - present
      - low gain, about 10 dB below high gain
-   * - any
+   * - low
      - any
      - missing
      - off, as with EN low
