@@ -14,26 +14,28 @@
 * coil values come from a tuning on the extracted core with its drawn straps, return straps
 * and the leads of leads.spice, at tt, ss_hot and ff_cold in both modes: gain, S11 and noise
 * figure in the band, the low-gain window, mu from 1 to 60 GHz, and the cases of
-* sp_integration. The figures beside each coil are each winding's sensitivity at tt: sp_hg and
-* noise_hg on the extracted core with that one winding scaled by 0.9 and 1.1, in copies of the
-* decks of signoff sim signoff/lna.toml sp_hg noise_hg --corner tt. Nominal is 17.38 dB,
-* NF 3.48 dB and S11 -26 dB at 24.125 GHz, with the S11 minimum at 24.4 GHz.
+* sp_integration. That tuning had a 32 um gain-step switch, and the values were kept when it
+* became 44 um. The figures beside each coil are each winding's sensitivity at tt: sp_hg and
+* noise_hg on the extracted core with that one winding scaled by 0.9 and 1.1, in copies of
+* the project run by signoff sim signoff/lna.toml sp_hg noise_hg --corner tt. Nominal is
+* 17.26 dB, NF 3.47 dB and a worst S11 in the band of -24.6 dB, with the S11 minimum at
+* 24.05 GHz.
 
 * input network: base transformer T1 and the emitter coil of Q1
 .subckt input_network rfin b1 b1c e1 e1l gnd
 
 * T1, primary to ground. The secondary resonates Q1's input at the band: at 0.9 and 1.1 times
-* it the S11 minimum moves to 25.3 and 23.5 GHz, the worst S11 in the band rises to -10.9 and
-* -15.8 dB, and NF moves to 3.70 and 3.34 dB. The primary sets the step-down of the source:
-* at 0.9 and 1.1 times it the worst S11 in the band is -22.7 and -17.6 dB and NF moves by
-* +0.06 and -0.04 dB.
+* it the S11 minimum moves to 24.98 and 23.2 GHz, the worst S11 in the band rises to -12.9 and
+* -13.3 dB, and NF moves to 3.67 and 3.36 dB. The primary sets the step-down of the source:
+* at 0.9 and 1.1 times it the worst S11 in the band is -19.4 and -22.6 dB and NF moves by
+* +0.07 and -0.04 dB.
 xt1 rfin gnd b1t b1ct xfmr lp=192p lsec=173.9p
 xlb1 b1 b1t lead_b1
 xlb1c b1c b1ct lead_b1c
 
 * emitter coil, sets the real part of the input with Q1's fT together with the e1 and e1l
-* straps (6 pH) and leads (31 pH); at 0.9 and 1.1 times it the gain moves by +0.44 and
-* -0.42 dB, the worst S11 in the band stays below -16.9 dB and NF within 0.01 dB
+* straps (6 pH) and leads (31 pH); at 0.9 and 1.1 times it the gain moves by +0.41 and
+* -0.40 dB, the worst S11 in the band stays below -19.1 dB and NF within 0.01 dB
 xle e1t e1lt coil l=56p
 xle1 e1 e1t lead_e1
 xle1l e1l e1lt lead_e1l
@@ -49,12 +51,12 @@ xwe1l e1l gnd cparasitic c=15f
 * and base in anti-phase
 .subckt interstage x c1 e2 b2 b2c gnd
 * The primary is Q1's load together with the c1 strap (86 pH) and its lead (17 pH) and sets
-* the high gain: at 0.9 and 1.1 times it the gain moves by -0.44 and +0.36 dB. The windings
-* put the corners where the rows leave them room (signoff sim signoff/lna.toml at the five
-* corners): 15.47 dB at ss_hot against the 14 dB floor, which sp_integration's tolerance case
-* takes to 14.57 dB, 18.77 dB at ff_cold, and 7.78 dB in low gain at ss_cold against 8 dB.
+* the high gain: at 0.9 and 1.1 times it the gain moves by -0.42 and +0.34 dB. The windings
+* put the corners where the rows leave them room (the clean-clone run of .ci/run): 15.26 dB
+* at ss_hot against the 14 dB floor, which sp_integration's tolerance case takes to 14.23 dB,
+* 18.77 dB at ff_cold, and 7.33 dB in low gain at ff_cold with VDDL at 1.08 V against 8 dB.
 * The emitter secondary splits the drive of Q2 with its base winding: at 0.9 and 1.1 times it
-* the gain moves by +0.27 and -0.24 dB, and the base winding moves it by -0.10 and +0.09 dB.
+* the gain moves by +0.27 and -0.25 dB, and the base winding moves it by -0.10 and +0.09 dB.
 * The base winding is the largest because the b2c strap (71 pH) and the base stopper lie in
 * series with its cold end.
 xt2 xp c1t xe e2t b2t b2ct xfmr3 lp=149.6p lsec=84.7p lter=287p
@@ -77,9 +79,9 @@ xwb2c b2c gnd cparasitic c=15f
 .ends interstage
 
 * output network: collector coil, resonates the collector with the mixer input together with
-* the c2 and vcc straps and leads; at 0.9 and 1.1 times it the gain moves by -0.08 and
-* +0.04 dB and the S21 peak (23.55 GHz, 17.47 dB, set with the input match and the
-* interstage) moves to 23.68 and 23.45 GHz
+* the c2 and vcc straps and leads; at 0.9 and 1.1 times it the gain moves by -0.07 and
+* +0.03 dB and the S21 peak (23.28 GHz, 17.45 dB, set with the input match and the
+* interstage) moves to 23.4 and 23.18 GHz
 .subckt output_network c2 rfout vcc gnd
 xlc c2t vcct coil l=154.7p
 xlc2 c2 c2t lead_c2

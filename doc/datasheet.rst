@@ -12,7 +12,7 @@ At DC Q1 is the current sink set by the mirror, and Q2 is an emitter follower wh
 
 The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low, with or without VDDL, and EN high turns it on even when VDDL is missing.
 
-The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 32 um sg13_lv switch from Q1's base to ground, which lowers the gain by 10.0 dB at tt (8.0 dB at ss_hot, 11.2 dB at ff_cold).
+The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 44 um sg13_lv switch from Q1's base to ground, which lowers the gain by 11.1 dB at tt (9.0 dB at ss_hot, 12.3 dB at ff_cold). The switch's gate is driven at VDDL, and its on-resistance (13 to 17 ohm at tt) follows VDDL, which moves the low gain by 0.8 to 1.2 dB over VDDL's range.
 
 The supply enters the core through a feed resistor of 9.55 ohm (xrfeed, rppd 40 by 1.2 um) ahead of the bypassed supply bus, which damps the bus's bypass against the lead that feeds the IP. A base stopper of about 6 ohm (xrstop, rppd 33 by 0.5 um) lies between the cold end of Q2's base winding and CB2. Each loop's bypass returns to a pin of its own (ret_b1 for CB1, ret_e1 for CE1, ret_x for CXg and CB2, ret_vcc for the supply bypass), and the returns meet the core's ground vss only outside the core.
 
@@ -84,20 +84,20 @@ Modes and control
    * - high
      - high
      - present
-     - low gain, about 10 dB below high gain
+     - low gain, about 11 dB below high gain
    * - low
      - any
      - missing
      - off, as with EN low
 
-The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 134 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes (the model bench's stage decks give the same operating point in both modes at every corner). EN and LOWGAIN are driven at VDDL level.
+The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 76 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes (the model bench's stage decks give the same operating point in both modes at every corner). EN and LOWGAIN are driven at VDDL level.
 
 Measurement conventions
 -----------------------
 
 S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles. Input power is the power available from the 50 ohm source, and the input 1 dB compression point is the available input power at which the gain has fallen 1 dB below its value at -40 dBm.
 
-Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 100 ns after IREF returns, where steps of 3 and 4 ns stopped the run (see the design failures). Against steps of at most 1 ns, dc.vce_max_v moves by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns. The S-parameter, tone and dc benches solve with KLU, which gives the figures of ngspice's default solver to at least six digits at tt in a fraction of the time. The noise benches and the model bench keep the default solver, because .noise does not run with KLU and the model bench's operating points did not converge with it.
+Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. These levels have not settled, so a steady tone compresses at a lower input level than the staircases show. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 100 ns after IREF returns and after EN rises, where longer steps stopped the run (see the design failures). On the design before the present bias, against steps of at most 1 ns, dc.vce_max_v moved by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns; that comparison was not repeated. The supply-ramp bench dc_vcc_ramp takes steps of 0.5 ns, because steps of 1 ns stopped it at the hot corners. The S-parameter, tone and dc benches solve with KLU, which gives the figures of ngspice's default solver to at least six digits at tt in a fraction of the time. The noise benches and the model bench keep the default solver, because .noise does not run with KLU and the model bench's operating points did not converge with it.
 
 Operating conditions and limits of use
 --------------------------------------
@@ -120,35 +120,37 @@ Operating conditions and limits of use
    * - ground connection
      - 0 to 20 pH between the IP's ground and the system ground
 
+VCC may ramp up with VDDL, EN and IREF already present: the bench dc_vcc_ramp ramps VCC from 0 V in 100 ns and in 150 ns with the others present from the start and no supply lead, and the highest HBT collector-emitter voltage is 1.237 to 1.288 V at the five corners (row vce_vcc_ramp). VDDL may sit anywhere in its range at any corner: the row gain_lg_vddl holds the low gain to 4 to 8 dB with VDDL at 1.08 and 1.32 V at every corner, and it spans 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V).
+
 IREF must not be removed while EN is high. When it is lost for 300 ns with EN high (bench dc_iref_loss), the large beta helper settles near its open-base breakdown, 1.63 to 1.82 V on the extracted core, above the 1.5 V limit. That case is open.
 
 Results
 -------
 
-Every figure below comes from the clean-clone run of ``.ci/run`` on this design (``signoff run signoff/lna.toml``, as in ``make signoff``) on the netlist that Magic extracts from the drawn core, with capacitance only, inside the lumped coils, the drawn straps and return straps of ``design/straps.spice``, the leads of ``design/leads.spice`` and the wire loads of ``design/lna.spice``. The compression rows, the model's agreement and IIP3 come from the stage model, whose stage benches simulate that same extracted netlist at each corner. The tables are written by ``make datasheet`` (``python3 -m lna.results corners``, ``extras``, ``model``, ``rc`` and ``integration`` with ``--rst``) from that run's ``build/signoff/lna/spec`` and ``build/signoff/lna_rc/spec``. The run's verdict is SIGNOFF OPEN because every item that fails stands in ``signoff/pending``: the rows vce_iref_loss, ip1db_hg_agreement and ip1db_lg_agreement, and the planted fault reference_chain_tap, which ip1db_hg no longer catches. ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction and its own row, gain_hg at every corner, with SIGNOFF PASS.
+Every figure below comes from the clean-clone run of ``.ci/run`` on this design (``signoff run signoff/lna.toml``, as in ``make signoff``) on the netlist that Magic extracts from the drawn core, with capacitance only, inside the lumped coils, the drawn straps and return straps of ``design/straps.spice``, the leads of ``design/leads.spice`` and the wire loads of ``design/lna.spice``. The compression rows, the model's agreement and IIP3 come from the stage model, whose stage benches simulate that same extracted netlist at each corner. The tables are written by ``make datasheet`` (``python3 -m lna.results corners``, ``extras``, ``model``, ``rc`` and ``integration`` with ``--rst``) from that run's ``build/signoff/lna/spec`` and ``build/signoff/lna_rc/spec``. The run's verdict is SIGNOFF OPEN because every item that fails stands in ``signoff/pending``: the rows vce_iref_loss and ip1db_hg_agreement, and the planted fault reference_chain_tap, which ip1db_hg no longer catches. ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction and its own row, gain_hg at every corner, with SIGNOFF PASS.
 
 Rows of the specification at each corner (the last column says whether a figure comes from the extracted netlist or from the model):
 
 .. include:: results_corners.rst
 
-The worst cases on the extracted core, with their margins, are: high gain 15.47 dB at ss_hot (1.47 dB), noise figure 4.29 dB at ss_hot (0.71 dB), S11 -11.20 dB at ff_cold (3.20 dB), mu 1.0381 in both modes at ff_hot, low gain 7.36 to 7.78 dB (0.22 dB to the 8 dB limit at ss_cold), and Vce 1.454 V at ff_hot (46 mV). mu is least at 1 GHz at every corner, where the DC block and T1's grounded primary make both ports nearly lossless. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 17.02 dB and the highest Vce 1.383 V. The stretch noise figure of 3.5 dB at typical is met with 3.48 dB.
+The worst cases on the extracted core, with their margins, are: high gain 15.26 dB at ss_hot (1.26 dB), noise figure 4.30 dB at ss_hot (0.70 dB), S11 -13.22 dB at ss_hot (5.22 dB), mu 1.0381 in both modes at ff_hot, low gain 6.14 to 6.49 dB at the corners' own VDDL and 5.14 to 7.33 dB with VDDL at either end of its range (0.67 dB to the 8 dB limit at ff_cold), and Vce 1.455 V at ff_hot (45 mV). mu is least at 1 GHz at every corner, where the DC block and T1's grounded primary make both ports nearly lossless. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.83 dB and the highest Vce 1.384 V. The stretch noise figure of 3.5 dB at typical is met with 3.47 dB.
 
-High gain spreads from 15.5 dB (ss_hot) to 18.8 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window, stability and the integration cases allow. The model's input 1 dB compression point is least at ff_cold in high gain, -15.57 dBm (6.43 dB inside the -22 dBm limit), and at ss_cold in low gain, -5.43 dBm (10.57 dB inside -16 dBm), and it lies above the transistors' own points at every corner (see Agreement with the transistors). The model's gain lies 0.32 to 0.79 dB from the transistors' small-signal gain (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -6.15 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after the first of its nine units and so cuts the stack current to about 1.6 mA, is no longer caught by ip1db_hg: the model's point stays at -16.1 to -20.1 dBm and the transistors' staircase gives -18.6 to -22.1 dBm. It stands in ``signoff/pending`` as a listed miss.
+High gain spreads from 15.3 dB (ss_hot) to 18.8 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window, stability and the integration cases allow. The model's input 1 dB compression point is least at ff_cold in high gain, -15.60 dBm (6.40 dB inside the -22 dBm limit), and at ss_cold in low gain, -4.23 dBm (11.77 dB inside -16 dBm), and it lies above the transistors' own points at every corner (see Agreement with the transistors). The model's gain lies 0.31 to 0.81 dB from the transistors' small-signal gain (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -6.02 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after the first of its nine units and so cuts the stack current to about 1.6 mA, is no longer caught by ip1db_hg: the model's point stays at -16.0 to -20.0 dBm and the transistors' staircase gives -18.5 to -22.1 dBm, from the same unsettled 7-period steps as below. It stands in ``signoff/pending`` as a listed miss.
 
 RC extraction
 ~~~~~~~~~~~~~
 
-``signoff/lna_rc.toml`` runs sp_hg and noise_hg on the same GDS extracted with wire resistance as well as capacitance, at the five corners, with rows of the project's own: gain_hg_rc at least 14 dB, nf_hg_rc at most 5 dB, s11_hg_rc at most -8 dB and mu_hg_rc at least 1. Its bench sp_tolerance repeats sp_hg with every coil's Q at 10.8 instead of 12 and every strap at 1.3 times its computed inductance, for gain_hg_tolerance (at least 14 dB) and mu_hg_tolerance (at least 1). The RC extraction sees the resistance of the ground, supply and inner nets, but not the straps between the pins and their devices, which come from ``design/straps.spice`` in both configurations. All six rows are met at every corner in the same clean-clone run (least gain 15.18 dB at ss_hot, most NF 4.52 dB at ss_hot, worst S11 -9.75 dB at ff_cold, least mu 1.042 at ff_hot), and the planted fault base_feed_thin (Q1's base feed drawn as one 0.24 um Metal2 bar, 4.6 ohm in the strap table of the patched drawing) is caught by nf_hg_rc.
+``signoff/lna_rc.toml`` runs sp_hg and noise_hg on the same GDS extracted with wire resistance as well as capacitance, at the five corners, with rows of the project's own: gain_hg_rc at least 14 dB, nf_hg_rc at most 5 dB, s11_hg_rc at most -8 dB and mu_hg_rc at least 1. Its bench sp_tolerance repeats sp_hg with every coil's Q at 10.8 instead of 12 and every strap at 1.3 times its computed inductance, for gain_hg_tolerance (at least 14 dB) and mu_hg_tolerance (at least 1). The RC extraction sees the resistance of the ground, supply and inner nets, but not the straps between the pins and their devices, which come from ``design/straps.spice`` in both configurations. All six rows are met at every corner in the same clean-clone run (least gain 14.98 dB at ss_hot, most NF 4.53 dB at ss_hot, worst S11 -11.52 dB at ff_cold, least mu 1.042 at ff_hot), and the planted fault base_feed_thin (Q1's base feed drawn as one 0.24 um Metal2 bar, 4.6 ohm in the strap table of the patched drawing) is caught by nf_hg_rc.
 
 .. include:: results_rc.rst
 
-On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.47 to -0.28 dB and adds 0.19 to 0.23 dB of NF. At ff_cold ngspice found the RC netlist's operating point only by its transient fallback, which signoff notes, and that corner's figures moved by up to 0.03 dB between two runs of the same design.
+On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.42 to -0.27 dB and adds 0.20 to 0.24 dB of NF. At ff_cold ngspice found the RC netlist's operating point only by its transient fallback, which signoff notes, and that corner's high gain was 18.35 dB in the clean-clone run against 17.91 dB in a single-bench run of the same GDS (``signoff sim signoff/lna_rc.toml`` at the five corners).
 
 Bench figures that no row of the specification judges:
 
 .. include:: results_extras.rst
 
-``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.43 to 4.55 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most. With the feed resistor's drop, X sits at 1.125 V (ss_hot) to 1.307 V (ff_cold) while enabled.
+``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.43 to 4.55 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most. The supply ramp with EN already high is the bench dc_vcc_ramp (row vce_vcc_ramp), which reaches at most 1.288 V (ss_hot, 100 ns ramp). With the feed resistor's drop, X sits at 1.125 V (ss_hot) to 1.307 V (ff_cold) while enabled.
 
 Integration
 -----------
@@ -196,7 +198,7 @@ Figures of each case at each corner, from the same clean-clone run (``make datas
 
 .. include:: results_integration.rst
 
-Every case keeps mu above 1 at every corner in both modes. The least mu over the cases is 1.0380 (ff_hot, both modes), at 1 GHz as in the nominal case, and the cases move it by less than 0.04: the supply leads raise it at 1 GHz, and the ground connection moves it by less than 0.001. The worst high gain is 14.57 dB at ss_hot in the tolerance case, 0.57 dB above the 14 dB floor and 0.90 dB below the nominal case there, and the 20 pH ground raises the gain by 0.08 to 0.26 dB. The least real part at the VCC pin is 10.9 ohm (ff_hot), near the feed resistor's 9.55 ohm. The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), takes mu_hg_integration to 0.84 at ff_cold in the tolerance case (``signoff sim signoff/lna.toml sp_integration --corner ff_cold`` on the patched drawing), and the fault check of the same clean-clone run catches it.
+Every case keeps mu above 1 at every corner in both modes. The least mu over the cases is 1.0381 (ff_hot, both modes), at 1 GHz as in the nominal case, and the cases move it by less than 0.04: the supply leads raise it at 1 GHz, and the ground connection moves it by less than 0.001. The worst high gain is 14.23 dB at ss_hot in the tolerance case, 0.23 dB above the 14 dB floor and 1.03 dB below the nominal case there, and the 20 pH ground raises the gain by 0.05 to 0.22 dB. The least real part at the VCC pin is 10.9 ohm (ff_hot), near the feed resistor's 9.55 ohm. The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), takes mu_hg_integration to 0.84 at ff_cold in the tolerance case (``signoff sim signoff/lna.toml sp_integration --corner ff_cold`` on the patched drawing), and the fault check of the same clean-clone run catches it.
 
 Stage model
 -----------
@@ -297,71 +299,71 @@ Figures of the model bench at the five corners, from the model bench of the same
      - ff_cold
    * - ``model.ip1db_hg_dbm``
      - dBm
-     - -14.80
-     - -13.63
-     - -14.83
+     - -14.71
+     - -13.45
+     - -14.66
      - -14.22
-     - -15.57
+     - -15.60
    * - ``model.ip1db_hg_tr_dbm``
      - dBm
-     - -16.09
-     - -14.73
-     - -15.96
-     - -16.05
-     - -16.98
+     - -16.00
+     - -14.56
+     - -15.82
+     - -16.02
+     - -16.95
    * - ``model.ip1db_hg_err_db``
      - dB
-     - 1.28
-     - 1.10
-     - 1.12
-     - 1.84
-     - 1.41
+     - 1.30
+     - 1.11
+     - 1.17
+     - 1.79
+     - 1.35
    * - ``model.ip1db_lg_dbm``
      - dBm
-     - -4.39
-     - -5.10
-     - -5.43
-     - -3.98
-     - -3.68
+     - -3.21
+     - -3.94
+     - -4.23
+     - -3.25
+     - -3.21
    * - ``model.ip1db_lg_tr_dbm``
      - dBm
-     - -5.18
-     - -5.88
-     - -5.97
-     - -5.20
-     - -4.90
+     - -4.01
+     - -4.55
+     - -4.62
+     - -4.05
+     - -3.80
    * - ``model.ip1db_lg_err_db``
      - dB
-     - 0.79
-     - 0.78
-     - 0.54
-     - 1.23
-     - 1.21
+     - 0.80
+     - 0.61
+     - 0.39
+     - 0.80
+     - 0.59
    * - ``model.gain_lg_err_db``
      - dB
-     - 0.163
-     - 0.155
-     - 0.211
-     - 0.069
-     - 0.140
+     - 0.191
+     - 0.183
+     - 0.242
+     - 0.099
+     - 0.170
    * - ``model.iip3_dbm``
      - dBm
-     - -5.66
-     - -4.53
-     - -5.37
-     - -5.84
-     - -6.15
+     - -5.47
+     - -4.20
+     - -5.08
+     - -5.70
+     - -6.02
    * - ``model.iip3_lg_dbm``
      - dBm
-     - 2.90
-     - 2.33
-     - 1.82
-     - 3.26
-     - 3.42
+     - 4.18
+     - 3.58
+     - 3.12
+     - 4.53
+     - 4.67
 
-gain_lg_model (at most 0.21 dB) is met at every corner. ip1db_hg_agreement (1.10 to 1.84 dB) is missed at every corner and ip1db_lg_agreement (0.54 to 1.23 dB) at ff_hot and ff_cold, and both stand in ``signoff/pending``. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side. The transistors' own points keep wide margins all the same: -16.98 dBm at ff_cold in high gain against the -22 dBm limit, and -5.97 dBm at ss_cold in low gain against -16 dBm.
+gain_lg_model (at most 0.24 dB) and ip1db_lg_agreement (0.39 to 0.80 dB) are met at every corner. ip1db_hg_agreement (1.11 to 1.79 dB) is missed at every corner and stands in ``signoff/pending``. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side. The transistors' own points keep wide margins all the same: -16.95 dBm at ff_cold in high gain against the -22 dBm limit, and -4.62 dBm at ss_cold in low gain against -16 dBm. These points come from 7-period steps that have not settled, so a steady tone compresses at a lower input level, and the model's excess over it is larger than ip1db_hg_err_db and ip1db_lg_err_db show.
 
-model_gain (``model.gain_err_db``) compares G_A1 G_T2 with the amplifier's transducer gain, which two-port theory makes equal for any linear cascade, so it checks the bookkeeping of the stage benches rather than the model. On this core it reads 0.32 to 0.79 dB, so the stage split at c1 no longer closes that bookkeeping, and the cause has not been found (see the design failures). The compression rows are the ones that hold the model to the transistors.
+model_gain (``model.gain_err_db``) compares G_A1 G_T2 with the amplifier's transducer gain, which two-port theory makes equal for any linear cascade, so it checks the bookkeeping of the stage benches rather than the model. On this core it reads 0.31 to 0.81 dB, so the stage split at c1 no longer closes that bookkeeping, and the cause has not been found (see the design failures). The compression rows are the ones that hold the model to the transistors.
 
 On the landed core, before the redraw, the whole amplifier was also run with two tones on transistors at tt in high gain, -36 dBm per tone at the stage benches' frequencies and measured as they are (``make two-tone``, which runs ``benches/two_tone.spice`` and the model bench in one ``signoff sim`` run). Its IIP3 is -7.95 dBm (-8.59 dBm from the lower product, -7.31 dBm from the upper), against -9.12 dBm from the model. The tanh's fixed ratio gave -10.10 dBm for the same stages, 2.15 dB under the transistors. The model stayed 1.2 dB on the low side. Its cascade adds both stages' products in phase, the worst case, which the transistors need not reach. ``make two-tone`` was not rerun on the redrawn core.
 
@@ -379,7 +381,7 @@ In high gain the model's gain stays within 0.2 dB of the transistors' up to -12 
 Coils
 -----
 
-The coils were tuned on the extracted core with the drawn straps of ``design/straps.spice``, the return straps and the leads of ``design/leads.spice`` at tt, ss_hot and ff_cold in both modes, and checked over the cases of the integration bench. ``design/lna.spice`` gives beside each winding what it sets and its sensitivity at tt: the gain, S11 and noise figure at 24.125 GHz with that winding alone at 0.9 and 1.1 times its value, from copies of the sp_hg and noise_hg decks of ``signoff sim signoff/lna.toml`` on the extracted core. T1's secondary is the sharpest: 10 % either way moves the S11 minimum from 24.4 GHz to 25.3 and 23.5 GHz. Every net between the core and a coil carries an estimated 15 fF. T2's primary is small because the 86 pH collector strap and a 17 pH lead lie in series with it, and its base winding is large because the 71 pH b2c strap and the stopper lie in series with its cold end.
+The coils were tuned on the extracted core with the drawn straps of ``design/straps.spice``, the return straps and the leads of ``design/leads.spice`` at tt, ss_hot and ff_cold in both modes, and checked over the cases of the integration bench. ``design/lna.spice`` gives beside each winding what it sets and its sensitivity at tt: the gain, S11 and noise figure at 24.125 GHz with that winding alone at 0.9 and 1.1 times its value, from copies of the sp_hg and noise_hg decks of ``signoff sim signoff/lna.toml`` on the extracted core. T1's secondary is the sharpest: 10 % either way moves the S11 minimum from 24.05 GHz to 24.98 and 23.2 GHz. That tuning had a 32 um gain-step switch, and the coils were kept when the switch became 44 um; the rows and the integration cases hold with them in the clean-clone run above. Every net between the core and a coil carries an estimated 15 fF. T2's primary is small because the 86 pH collector strap and a 17 pH lead lie in series with it, and its base winding is large because the 71 pH b2c strap and the stopper lie in series with its cold end.
 
 .. list-table::
    :header-rows: 1

@@ -271,3 +271,31 @@ These cases come from a reading of the plan for stability in place and for the p
      - medium
      - sp_integration also gives the impedance at the VCC pin from 0.1 to 1 GHz with both RF ports terminated, and the row vcc_rmin_ohm holds its real part at 0 ohm or more.
      - Row vcc_rmin_ohm at every corner (least 10.9 ohm, ff_hot, in the run of ``signoff sim signoff/lna.toml sp_integration`` at the five corners on this design).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - VCC ramping in 100 to 170 ns with VDDL, EN and IREF present put the small helper at up to 2.30 V.
+     - high
+     - The reference dump's capacitor returns to ground (30 ns).
+     - Row vce_vcc_ramp at every corner.
+   * - L2
+     - At VDDL 1.08 V the switch's on-resistance rose and the low gain reached 8.60 dB.
+     - medium
+     - Switch widened from 32 to 44 um.
+     - Row gain_lg_vddl at every corner.
+   * - L3
+     - The datasheet called the amplifier off without VDDL, and gave unsettled staircase points as the transistors' 1 dB points.
+     - low
+     - Documents corrected.
+     - A run with VDDL at 0 V and EN high.

@@ -248,7 +248,7 @@ The first clean-clone run of this design took 2157 s of wall time and 164.4 CPU-
 RC operating point at ff_cold
 -----------------------------
 
-On the RC extraction at ff_cold, ngspice finds the operating point of sp_hg and sp_tolerance (and in one of two runs of noise_hg) only by its transient fallback, after dynamic and true gmin stepping and source stepping fail at nodes of the bias block, and signoff notes it. Two clean-clone runs of the same design gave 18.306 and 18.336 dB of gain there, and the other corners agree to 0.0002 dB. The figures at ff_cold lie far inside their limits, and the cause is not yet found. A nodeset or a start-up state for the bias block has not been tried.
+On the RC extraction at ff_cold, ngspice finds the operating point of sp_hg and sp_tolerance (and in one of two runs of noise_hg) only by its transient fallback, after dynamic and true gmin stepping and source stepping fail at nodes of the bias block, and signoff notes it. Two clean-clone runs of the same design gave 18.306 and 18.336 dB of gain there, and the other corners agree to 0.0002 dB. The figures at ff_cold lie far inside their limits, and the cause is not yet found. A nodeset or a start-up state for the bias block has not been tried. With the 44 um gain-step switch, a single-bench run (``signoff sim signoff/lna_rc.toml`` at the five corners) gave 17.91 dB there and the next clean-clone run 18.35 dB, a spread of 0.43 dB, while the other four corners agreed to the three decimals that the single-bench run printed.
 
 Supply ramp with EN already high
 --------------------------------
