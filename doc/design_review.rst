@@ -285,7 +285,7 @@ Later findings
      - fix
      - covered by
    * - L1
-     - VCC ramping in 100 to 170 ns with VDDL, EN and IREF present put the small helper at up to 2.30 V.
+     - VCC ramping in 100 or 150 ns with VDDL, EN and IREF present put the small helper at up to 2.30 V.
      - high
      - The reference dump's capacitor returns to ground (30 ns).
      - Row vce_vcc_ramp at every corner.

@@ -253,7 +253,7 @@ On the RC extraction at ff_cold, ngspice finds the operating point of sp_hg and 
 Supply ramp with EN already high
 --------------------------------
 
-With VDDL, EN and IREF present before VCC, a ramp of 100 to 170 ns put the small beta helper at 1.59 to 2.30 V on the extracted core (bench dc_vcc_ramp, 1.59 to 1.83 V at 100 ns and 2.02 to 2.30 V at 150 ns over the five corners). The reference dump's capacitor returned to VCC so that ddelay would track a ramp while EN is low. With EN high, d sits at ground and the ramp coupled about 1.3 V into ddelay through the 100 kohm, so the dump took IREF while the helper rail, already on, followed VCC with the helpers' bases starved. The dc bench ramped VCC only with EN low, so no run had shown it. The capacitor now returns to ground and is 0.3 pF instead of 0.79 pF, so the delay is about 30 ns. That is short enough for ddelay to follow d early in a 100 ns ramp with EN low, and the order of the enable edges holds (the rail drops within about 10 ns of EN falling and IREF collapses 40 to 60 ns after it). dc_vcc_ramp gives 1.237 to 1.288 V at the five corners, and ramps of 120 ns to 3 us, IREF drawn from VCC, and VCC falling to 0 V and returning in 100 ns with EN high gave 1.19 to 1.29 V in copies of the bench at the five corners, except the 3 us ramp at ff_hot, which stopped on a time step too small in that copy and gave no figure. The faster dump made the mirror start 30 to 45 ns after EN rises, where steps of 10 ns stopped the dc benches on a time step too small at ss_hot, so both dc benches take breakpoints every 2 ns for 100 ns after EN rises.
+With VDDL, EN and IREF present before VCC, a ramp of 100 or 150 ns put the small beta helper at 1.59 to 2.30 V on the extracted core (bench dc_vcc_ramp, 1.59 to 1.83 V at 100 ns and 2.02 to 2.30 V at 150 ns over the five corners). The reference dump's capacitor returned to VCC so that ddelay would track a ramp while EN is low. With EN high, d sits at ground and the ramp coupled about 1.3 V into ddelay through the 100 kohm, so the dump took IREF while the helper rail, already on, followed VCC with the helpers' bases starved. The dc bench ramped VCC only with EN low, so no run had shown it. The capacitor now returns to ground and is 0.3 pF instead of 0.79 pF, so the delay is about 30 ns. That is short enough for ddelay to follow d early in a 100 ns ramp with EN low, and the order of the enable edges holds in the dc bench of the clean-clone run: VB2 reaches 90 % of its value 9 to 18 ns after EN rises and the stack half its current 41 to 56 ns after, and when EN falls the helper rail drops within 7 to 12 ns while the IREF node stays above 0.5 V for 44 to 89 ns. dc_vcc_ramp gives 1.237 to 1.288 V at the five corners, and ramps of 120 ns to 3 us, IREF drawn from VCC, and VCC falling to 0 V and returning in 100 ns with EN high gave 1.19 to 1.29 V in copies of the bench at the five corners, except the 3 us ramp at ff_hot, which stopped on a time step too small in that copy and gave no figure. The faster dump made the mirror start 40 to 60 ns after EN rises, where steps of 10 ns stopped the dc benches on a time step too small at ss_hot, so both dc benches take breakpoints every 2 ns for 100 ns after EN rises.
 
 Low gain above 8 dB at the low end of VDDL
 ------------------------------------------
