@@ -19,7 +19,8 @@ vvcc vcc 0 pwl(0 0 300n 0 {300n + vcc_ramp} {vdd})
 vvddl vddl 0 {vddl}
 
 * host reference: a 1:1 hv pmos mirror on a 2.6 V rail of its own, so the pin's current
-* collapses when its node is pulled above the rail's headroom instead of being forced
+* has a real compliance instead of being forced. At l = 2 um and 20 um it holds 100 uA
+* within 1 % up to 1.9 V at the pin (tt), above the 1.6 to 1.9 V at which the IREF node sits.
 vrail rail 0 2.6
 iset mirror 0 {iref_ua*1u}
 xmpset mirror mirror rail rail sg13_hv_pmos w=20u l=2u ng=2

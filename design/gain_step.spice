@@ -8,9 +8,10 @@ xcgs b1 ns vss cap_rfcmim w=20u l=20u wfeed=10u
 * shunt, about 7 ohm; with the switch about 22 ohm at the base gives an 11 dB step at tt
 xrgs ns nsw vss rppd w=36u l=1u b=0
 
-* switch, 15 ohm on at VDDL 1.2 V (13 to 17 ohm over VDDL) and 34 fF off. Its gate is
-* driven at VDDL, which moves the low gain by 0.8 to 1.2 dB over VDDL's range (0.9 to 1.4 dB
-* at 32 um). 48 um would cost another 0.1 dB of high gain at ss_hot.
+* switch, 15 ohm on at VDDL 1.2 V (13 to 17 ohm over VDDL) and about 34 fF off (the 32 um
+* switch's 25 fF scaled by width). Its gate is driven at VDDL, which moves the low gain by
+* 0.8 to 1.2 dB over VDDL's range (0.9 to 1.4 dB at 32 um). 48 um would cost another 0.1 dB
+* of high gain at ss_hot.
 xmsw nsw ng vss vss sg13_lv_nmos w=44u l=0.13u ng=16
 
 * 10 kohm holds the switch node at ground while the switch is off, far above the shunt

@@ -253,9 +253,9 @@ On the RC extraction at ff_cold, ngspice finds the operating point of sp_hg and 
 Supply ramp with EN already high
 --------------------------------
 
-With VDDL, EN and IREF present before VCC, a ramp of 100 or 150 ns put the small beta helper at 1.59 to 2.30 V on the extracted core (bench dc_vcc_ramp, 1.59 to 1.83 V at 100 ns and 2.02 to 2.30 V at 150 ns over the five corners). The reference dump's capacitor returned to VCC so that ddelay would track a ramp while EN is low. With EN high, d sits at ground and the ramp coupled about 1.3 V into ddelay through the 100 kohm, so the dump took IREF while the helper rail, already on, followed VCC with the helpers' bases starved. The dc bench ramped VCC only with EN low, so no run had shown it. The capacitor now returns to ground and is 0.3 pF instead of 0.79 pF, so the delay is about 30 ns. That is short enough for ddelay to follow d early in a 100 ns ramp with EN low, and the order of the enable edges holds in the dc bench of the clean-clone run: VB2 reaches 90 % of its value 9 to 18 ns after EN rises and the stack half its current 41 to 56 ns after, and when EN falls the helper rail drops within 7 to 12 ns while the IREF node stays above 0.5 V for 44 to 89 ns. dc_vcc_ramp gives 1.237 to 1.288 V at the five corners, and ramps of 120 ns to 3 us, IREF drawn from VCC, and VCC falling to 0 V and returning in 100 ns with EN high gave 1.19 to 1.29 V in copies of the bench at the five corners, except the 3 us ramp at ff_hot, which stopped on a time step too small in that copy and gave no figure. The faster dump made the mirror start 40 to 60 ns after EN rises, where steps of 10 ns stopped the dc benches on a time step too small at ss_hot, so both dc benches take breakpoints every 2 ns for 100 ns after EN rises.
+With VDDL, EN and IREF present before VCC, a ramp of 100 or 150 ns put the small beta helper at 1.59 to 2.30 V on the extracted core (bench dc_vcc_ramp, 1.59 to 1.83 V at 100 ns and 2.02 to 2.30 V at 150 ns over the five corners). The reference dump's capacitor returned to VCC so that ddelay would track a ramp while EN is low. With EN high, d sits at ground and the ramp coupled about 1.3 V into ddelay through the 100 kohm, so the dump took IREF while the helper rail, already on, followed VCC with the helpers' bases starved. The dc bench ramped VCC only with EN low, so no run had shown it. The capacitor now returns to ground and is 0.3 pF instead of 0.79 pF, so the delay is about 30 ns. That is short enough for ddelay to follow d early in a 100 ns ramp with EN low, and the order of the enable edges holds in the dc bench of the clean-clone run: VB2 reaches 90 % of its value 9 to 18 ns after EN rises and the stack half its current 41 to 56 ns after, and when EN falls the helper rail drops within 7 to 12 ns while the IREF node stays above 0.5 V for 44 to 89 ns. dc_vcc_ramp gives 1.237 to 1.288 V at the five corners, and ramps of 120 ns to 3 us, IREF drawn from VCC, and VCC falling to 0 V and returning in 100 ns with EN high gave 1.19 to 1.29 V in copies of the bench at the five corners, except the 3 us ramp at ff_hot, which stopped on a time step too small in that copy and gave no figure. The faster dump made the mirror start 40 to 60 ns after EN rises, where steps of 10 ns stopped the dc benches on a time step too small at ss_hot, so both dc benches take breakpoints every 2 ns for 100 ns after EN rises. The new bench itself stopped at ss_hot and ff_hot near the top of the ramp with steps of 1 ns, where the helper rail snaps on within a nanosecond, and it takes steps of 0.5 ns.
 
 Low gain above 8 dB at the low end of VDDL
 ------------------------------------------
 
-The gain step's switch is driven at VDDL, and the corners pair fast transistors with VDDL 1.32 V and slow ones with 1.08 V, so no run had fast or typical transistors with the gate at 1.08 V. With VDDL at 1.08 V the 32 um switch's on-resistance rose from 18 to 24 ohm (tt, 1.32 and 1.08 V) and the low gain reached 8.01 dB at tt, 8.55 dB at ff_hot and 8.60 dB at ff_cold on the extracted core (row gain_lg_vddl, sp_lg at VDDL 1.08 and 1.32 V). The switch is now 44 um wide, 13 to 17 ohm over VDDL at tt, so the step is larger and VDDL moves it less (0.8 to 1.2 dB instead of 0.9 to 1.4 dB). gain_lg_vddl spans 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V). Nine widths and shunt lengths were run on copies of the extracted netlist first: 48 um put the window's edges 0.83 and 1.0 dB away, but cost 0.29 dB of high gain at ss_hot and left gain_hg_integration 0.11 dB above its limit, and 64 um cost 0.7 to 0.8 dB, which would take gain_hg_integration under 14 dB. A 40 um switch with a shorter shunt only shifted the window, with the same spread over VDDL. With 44 um the high gain at ss_hot is 15.26 dB (0.21 dB less), the noise figure 4.30 dB, gain_hg_integration 14.23 dB, and ip1db_lg_agreement falls to 0.39 to 0.80 dB (signoff sim signoff/lna.toml with sp_hg, sp_lg, noise_hg, sp_integration, tran and model at the five corners).
+The gain step's switch is driven at VDDL, and the corners pair fast transistors with VDDL 1.32 V and slow ones with 1.08 V, so no run had fast or typical transistors with the gate at 1.08 V. With VDDL at 1.08 V the 32 um switch's on-resistance rose from 18 to 24 ohm (tt, 1.32 and 1.08 V) and the low gain reached 8.01 dB at tt, 8.55 dB at ff_hot and 8.60 dB at ff_cold on the extracted core (row gain_lg_vddl, sp_lg at VDDL 1.08 and 1.32 V). The switch is now 44 um wide, 13 to 17 ohm over VDDL at tt, so the step is larger and VDDL moves it less (0.8 to 1.2 dB instead of 0.9 to 1.4 dB). gain_lg_vddl spans 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V). Nine widths and shunt lengths were run on copies of the extracted netlist first: 48 um put the window's edges 0.83 and 1.0 dB away, but cost 0.29 dB of high gain at ss_hot and left gain_hg_integration 0.11 dB above its limit, and 64 um cost 0.7 to 0.8 dB, which would take gain_hg_integration under 14 dB. A 40 um switch with a shorter shunt only shifted the window, with the same spread over VDDL. One trial, 44 um with a 0.9 um shunt, stopped in sp_lg at ss_cold with VDDL at 1.32 V on a failed operating point (transient fallback, time step too small); the chosen 1 um shunt gave an operating point at every corner and VDDL in the clean-clone run. With 44 um the high gain at ss_hot is 15.26 dB (0.21 dB less), the noise figure 4.30 dB, gain_hg_integration 14.23 dB, and ip1db_lg_agreement falls to 0.39 to 0.80 dB (signoff sim signoff/lna.toml with sp_hg, sp_lg, noise_hg, sp_integration, tran and model at the five corners).
