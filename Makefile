@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
-BENCHES = dc dc_iref_loss dc_vcc_ramp sp_hg sp_lg noise_hg sp_integration tran model
+BENCHES = dc dc_iref_loss dc_vcc_ramp dc_supply_ramp sp_hg sp_lg noise_hg sp_integration tran model
 
 .PHONY: deps test typical figures sweep signoff clean layout layout-figure datasheet
 
