@@ -1076,6 +1076,10 @@ def draw_bias(x0, y0):
     xmclamp = mos("nmosHV", 135.4, 73.0, 0.5, 5, 1)
     rect(THICK_OXIDE, 107.5, 72.48, 141.45, 77.52)
 
+    # rail gate's series switch, below xmg
+    xmgs = mos("nmosHV", 108.8, 65.5, 2, 0.45, 1)
+    rect(THICK_OXIDE, 107.5, 64.98, 110.6, 68.57)
+
     # row ties, returned to the vss rail
     place("ptap1", 94.5, 71.0, w="47.5u", l="1u")
     for transistor in (xmninv, xmvb1, xmni1, xmni2, xmsgoff, xmsink):
@@ -1095,13 +1099,27 @@ def draw_bias(x0, y0):
 
     # drain and source risers
     for transistor, stripe, net in ((xmpinv, 0, "enb"), (xmninv, 1, "enb"), (xmvb1, 1, "vb1"),
-                                (xmg, 0, "d"), (xmg, 1, "g"), (xmen, 1, "d"), (xmens, 1, "dslow"),
+                                (xmg, 1, "g"), (xmen, 1, "d"), (xmens, 1, "dslow"),
                                 (xmni1, 1, "on2"), (xmni2, 1, "off2"), (xmsgoff, 1, "sg"),
                                 (xmsink, 1, "xs"), (xmclamp, 0, "x"), (xmclamp, 1, "vb2")):
         x = transistor[0][stripe]
         y = 73.0 + transistor[2] / 2
         tap(x, y)
         drop(x, y, track[net], first=0)
+
+    # gs joins the two switches in one column; the source and the gate reach d and sg
+    # through two metal3 lines under the row
+    tap(xmg[0][0], 74.0)
+    tap(xmgs[0][0], 66.5)
+    path("metal2", 0.4, (xmgs[0][0], 66.5), (xmg[0][0], 74.0))
+    tap(xmgs[0][1], 66.5)
+    drop(xmgs[0][1], 66.5, 63.0, first=0)
+    path("metal3", 0.4, (xmgs[0][1], 63.0), (xmen[0][1], 63.0))
+    drop(xmen[0][1], 63.0, 74.0, last=0)
+    drop(xmgs[1][0], xmgs[1][1], 62.0, first=0)
+    path("metal3", 0.4, (xmgs[1][0], 62.0), (xmsink[1][0], 62.0))
+    drop(xmsink[1][0], 62.0, xmsink[1][1], last=0)
+
     iref = xmiref[0][1]
     tap(iref, 75.0)
     path("metal2", 0.4, (iref, 75.0), (iref, 130.5))
