@@ -39,8 +39,8 @@ save v(xdut.cb) v(xdut.vb1)
 save v(xdut.vb2) v(xdut.vd) v(xdut.vm)
 save @r.xdut.xinput.xle.rdc[i]
 
-* the mirror starts within a few ns near the top of the ramp, where steps of 2 ns stopped
-* the run on a time step too small
+* The mirror starts within a few ns, and steps of 2 ns stopped the run there at ss_hot on a
+* time step too small.
 tran 0.5n 1u 0 0.5n
 write dc_supply_ramp.raw
 .endc

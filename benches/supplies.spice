@@ -16,3 +16,10 @@ ven en_drive 0 {vddl}
 ren en_drive en 1k
 vlowgain lowgain_drive 0 {lowgain_on*vddl}
 rlowgain lowgain_drive lowgain 1k
+
+* Newton starts from the enable logic's levels with EN high. From zero it failed on the
+* extracted core at some corners, and ngspice's transient fallback then stopped where the
+* mirror starts. The names are those of the extracted core; a schematic run ignores them.
+.nodeset v(xdut.xcore.xcore.xbias_d)=0 v(xdut.xcore.xcore.xbias_dslow)=0
++ v(xdut.xcore.xcore.xbias_on2)={vdd} v(xdut.xcore.xcore.xbias_off2)=0
++ v(xdut.xcore.xcore.xbias_sg)={vdd}

@@ -37,18 +37,15 @@ xrca cb ca vss rppd w=0.5u l=20u b=0
 xrba rb vss vss rppd w=0.5u l=44u b=0
 
 * helper rail
-* The rail is up only while EN is high, the reference current is present and sg is up, so an
-* idle helper never has VCC on its collector. The gate's pull-down returns to d, so the rail
+* The rail is up only while EN is high and the reference current is present, so an idle
+* helper never has VCC on its collector. The gate's pull-down returns to d, so the rail
 * drops at once when EN falls, while IREF still drives the helpers.
 * 10 um switch drops little at 175 uA; 400 kohm discharges the rail when off
 xmsup vsw g vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2
 xrsup vsw vss vss rppd w=0.5u l=770u b=0
 * 200 kohm pull-up, 12 uA only while the rail is on
 xrg vcc g vss rppd w=0.5u l=385u b=0
-xmg g iref gs vss sg13_hv_nmos w=2u l=0.45u ng=1
-* The mirror waits for the sink's delayed enable, so it starts after VB2 in every order of
-* VCC, VDDL and EN. When EN rises with VCC, ddelay never charges and the dump cannot hold it.
-xmgs gs sg d vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmg g iref d vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * second-base divider
 * 200 uA, so Q2's base current moves VB2 little between beta corners
@@ -90,7 +87,11 @@ xrxb x vss vss rppd w=0.5u l=119u b=0
 * even when VDDL is missing.
 * 200 kohm pull-ups draw 12 uA each, only while EN is high; 4 um switches pull down at EN = 1.08 V
 xrd vcc d vss rppd w=0.5u l=385u b=0
-xmen d en vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+xmen dn en vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+* d also waits for sg, the sink's delayed enable, so the helper rail and the dump's release
+* follow VB2 in every order of VCC, VDDL and EN. With EN alone, a d that fell with VCC still
+* low never charged ddelay, and the mirror snapped on before VB2 was up.
+xmgs d sg dn vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * VB2 on early and off late
 * dslow falls at once with EN and rises over about 60 ns, because its capacitor returns to VCC
@@ -106,8 +107,8 @@ xmni2 off2 on2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * reference dump
 * ddelay follows d through about 30 ns, so IREF collapses only after the helper rail has
-* dropped, and an EN edge after VCC releases the mirror softly. Its capacitor returns to
-* ground, so a supply ramp with EN already high cannot lift ddelay and take IREF.
+* dropped, and the mirror is released about 30 ns after d falls, with VB2 up. Its capacitor
+* returns to ground, so a supply ramp with EN already high cannot lift ddelay and take IREF.
 * 100 kohm and 0.3 pF
 xrdd d ddelay vss rppd w=0.5u l=192u b=0
 xcdd ddelay vss cap_cmim w=14u l=14u

@@ -903,7 +903,7 @@ def draw_bias(x0, y0):
     span = {
         "vb2": (124.5, 290), "on2": (70.25, 121.85), "off2": (105.98, 134.65), "vsw": (4.25, 112.98),
         "g": (37.25, 111.25), "dslow": (61.25, 170), "ddelay": (68.25, 192), "sg": (75.25, 172),
-        "x": (81.25, 150), "d": (49.25, 112.98), "iref": (46.6, 130), "en": (97.25, 160),
+        "x": (81.25, 150), "d": (49.25, 108.95), "iref": (46.6, 130), "en": (97.25, 160),
         "enb": (98.15, 104.55), "vb1": (10, 105.96), "vss": (25.25, 101.075), "xs": (133.38, 144.5),
     }
     for net, y in track.items():
@@ -1076,7 +1076,7 @@ def draw_bias(x0, y0):
     xmclamp = mos("nmosHV", 135.4, 73.0, 0.5, 5, 1)
     rect(THICK_OXIDE, 107.5, 72.48, 141.45, 77.52)
 
-    # rail gate's series switch, below xmg
+    # enable switch's series switch, below xmg
     xmgs = mos("nmosHV", 108.8, 65.5, 2, 0.45, 1)
     rect(THICK_OXIDE, 107.5, 64.98, 110.6, 68.57)
 
@@ -1099,7 +1099,7 @@ def draw_bias(x0, y0):
 
     # drain and source risers
     for transistor, stripe, net in ((xmpinv, 0, "enb"), (xmninv, 1, "enb"), (xmvb1, 1, "vb1"),
-                                (xmg, 1, "g"), (xmen, 1, "d"), (xmens, 1, "dslow"),
+                                (xmg, 0, "d"), (xmg, 1, "g"), (xmens, 1, "dslow"),
                                 (xmni1, 1, "on2"), (xmni2, 1, "off2"), (xmsgoff, 1, "sg"),
                                 (xmsink, 1, "xs"), (xmclamp, 0, "x"), (xmclamp, 1, "vb2")):
         x = transistor[0][stripe]
@@ -1107,14 +1107,14 @@ def draw_bias(x0, y0):
         tap(x, y)
         drop(x, y, track[net], first=0)
 
-    # gs joins the two switches in one column; the source and the gate reach d and sg
-    # through two metal3 lines under the row
-    tap(xmg[0][0], 74.0)
+    # xmgs takes d from xmg's column and reaches xmen's drain and sg through two metal3
+    # lines under the row
     tap(xmgs[0][0], 66.5)
     path("metal2", 0.4, (xmgs[0][0], 66.5), (xmg[0][0], 74.0))
     tap(xmgs[0][1], 66.5)
     drop(xmgs[0][1], 66.5, 63.0, first=0)
     path("metal3", 0.4, (xmgs[0][1], 63.0), (xmen[0][1], 63.0))
+    tap(xmen[0][1], 74.0)
     drop(xmen[0][1], 63.0, 74.0, last=0)
     drop(xmgs[1][0], xmgs[1][1], 62.0, first=0)
     path("metal3", 0.4, (xmgs[1][0], 62.0), (xmsink[1][0], 62.0))
