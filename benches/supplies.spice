@@ -19,7 +19,9 @@ rlowgain lowgain_drive lowgain 1k
 
 * Newton starts from the enable logic's levels with EN high. From zero it failed on the
 * extracted core at some corners, and ngspice's transient fallback then stopped where the
-* mirror starts. The names are those of the extracted core; a schematic run ignores them.
+* mirror starts. The names are those of the extracted core under xdut; ngspice ignores them,
+* with a warning, in a deck that has no such nodes, but only when every value is a plain
+* number, so the high levels are written as 2.5 V rather than {vdd}.
 .nodeset v(xdut.xcore.xcore.xbias_d)=0 v(xdut.xcore.xcore.xbias_dslow)=0
-+ v(xdut.xcore.xcore.xbias_on2)={vdd} v(xdut.xcore.xcore.xbias_off2)=0
-+ v(xdut.xcore.xcore.xbias_sg)={vdd}
++ v(xdut.xcore.xcore.xbias_on2)=2.5 v(xdut.xcore.xcore.xbias_off2)=0
++ v(xdut.xcore.xcore.xbias_sg)=2.5
