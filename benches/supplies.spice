@@ -17,11 +17,9 @@ ren en_drive en 1k
 vlowgain lowgain_drive 0 {lowgain_on*vddl}
 rlowgain lowgain_drive lowgain 1k
 
-* Newton starts from the enable logic's levels with EN high. From zero it failed on the
-* extracted core at some corners, and ngspice's transient fallback then stopped where the
-* mirror starts. The names are those of the extracted core under xdut; ngspice ignores them,
-* with a warning, in a deck that has no such nodes, but only when every value is a plain
-* number, so the high levels are written as 2.5 V rather than {vdd}.
-.nodeset v(xdut.xcore.xcore.xbias_d)=0 v(xdut.xcore.xcore.xbias_dslow)=0
-+ v(xdut.xcore.xcore.xbias_on2)=2.5 v(xdut.xcore.xcore.xbias_off2)=0
-+ v(xdut.xcore.xcore.xbias_sg)=2.5
+* Newton starts from the enabled bias point at tt, rounded, on nets that keep their names in
+* every netlist. From zero it failed on the extracted core at some corners and under planted
+* layout faults, and ngspice's transient fallback then stopped where the mirror starts. A deck
+* without one of these nets ignores that entry with a warning, as long as its value is a
+* plain number.
+.nodeset v(iref)=1.7 v(xdut.vb1)=0.9 v(xdut.vb2)=2.1 v(xdut.x)=1.2
