@@ -17,9 +17,3 @@ ren en_drive en 1k
 vlowgain lowgain_drive 0 {lowgain_on*vddl}
 rlowgain lowgain_drive lowgain 1k
 
-* Newton starts from the enabled bias point at tt, rounded, on nets that keep their names in
-* every netlist. From zero it failed on the extracted core at some corners and under planted
-* layout faults, and ngspice's transient fallback then stopped where the mirror starts. A deck
-* without one of these nets ignores that entry with a warning, as long as its value is a
-* plain number.
-.nodeset v(iref)=1.7 v(xdut.vb1)=0.9 v(xdut.vb2)=2.1 v(xdut.x)=1.2
