@@ -16,4 +16,3 @@ ven en_drive 0 {vddl}
 ren en_drive en 1k
 vlowgain lowgain_drive 0 {lowgain_on*vddl}
 rlowgain lowgain_drive lowgain 1k
-

@@ -10,7 +10,7 @@ Two npn13G2 common-emitter stages are stacked on one bias current of 4.5 mA, so 
 
 At DC Q1 is the current sink set by the mirror, and Q2 is an emitter follower whose base sits at VB2, so X sits one Vbe below VB2. Q2's base cold end is bypassed to ground, which keeps the follower stiff at the enable edges. Every bypass at X is split equally between GND and VCC, so X follows a supply ramp.
 
-The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low, with or without VDDL, and EN high turns it on even when VDDL is missing.
+The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low, with or without VDDL, and EN high turns it on even when VDDL is missing. When EN rises, VB2's divider switches on first. The enable node that starts the mirror follows the X sink's enable about 15 ns later, and the reference current, sunk to ground while the amplifier is off, is released about 30 ns after that, whichever of VCC, VDDL and EN comes up last.
 
 The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 44 um sg13_lv switch from Q1's base to ground, which lowers the gain by 11.1 dB at tt (9.0 dB at ss_hot, 12.3 dB at ff_cold). The switch's gate is driven at VDDL, and its on-resistance (13 to 17 ohm at tt) follows VDDL, which moves the low gain by 0.8 to 1.2 dB over VDDL's range.
 
@@ -90,14 +90,14 @@ Modes and control
      - missing
      - off, as with EN low
 
-The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 76 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes (the model bench's stage decks give the same operating point in both modes at every corner). EN and LOWGAIN are driven at VDDL level.
+The amplifier draws its final supply current within 1 us of EN rising (``dc.t_on_ns``, 126 ns at most). LOWGAIN only switches the AC-coupled shunt at Q1's base, so the stack current and every DC voltage stay where they are when the mode changes (the model bench's stage decks give the same operating point in both modes at every corner). EN and LOWGAIN are driven at VDDL level.
 
 Measurement conventions
 -----------------------
 
 S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles. Input power is the power available from the 50 ohm source, and the input 1 dB compression point is the available input power at which the gain has fallen 1 dB below its value at -40 dBm.
 
-Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. These levels have not settled, so a steady tone compresses at a lower input level than the staircases show. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 100 ns after IREF returns and after EN rises, where longer steps stopped the run (see the design failures). On the design before the present bias, against steps of at most 1 ns, dc.vce_max_v moved by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns; that comparison was not repeated. The supply-ramp bench dc_vcc_ramp takes steps of 0.5 ns, because steps of 1 ns stopped it at the hot corners. The S-parameter, tone and dc benches solve with KLU, which gives the figures of ngspice's default solver to at least six digits at tt in a fraction of the time. The noise benches and the model bench keep the default solver, because .noise does not run with KLU and the model bench's operating points did not converge with it.
+Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. These levels have not settled, so a steady tone compresses at a lower input level than the staircases show. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 200 ns after IREF returns and after EN rises, where longer steps stopped the run (see the design failures). On the design before the present bias, against steps of at most 1 ns, dc.vce_max_v moved by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns; that comparison was not repeated. The supply-ramp benches dc_vcc_ramp and dc_supply_ramp take steps of 0.5 ns, because steps of 1 ns stopped dc_vcc_ramp at the hot corners and steps of 2 ns stopped dc_supply_ramp at ss_hot, both where the mirror starts. The RF benches and the model bench's whole-amplifier decks start the operating point's Newton iteration from the enabled bias point at tt, rounded (a .nodeset of IREF, VB1, VB2 and X in ``benches/fixture.spice``), because from zero it failed at some corners and under planted layout faults, and ngspice's transient fallback then gave operating points that could not be trusted (see the design failures). The S-parameter, tone and dc benches solve with KLU, which gives the figures of ngspice's default solver to at least six digits at tt in a fraction of the time. The noise benches and the model bench keep the default solver, because .noise does not run with KLU and the model bench's operating points did not converge with it.
 
 Operating conditions and limits of use
 --------------------------------------
@@ -120,7 +120,7 @@ Operating conditions and limits of use
    * - ground connection
      - 0 to 20 pH between the IP's ground and the system ground
 
-VCC may ramp up with VDDL, EN and IREF already present: the bench dc_vcc_ramp ramps VCC from 0 V in 100 ns and in 150 ns with the others present from the start and no supply lead, and the highest HBT collector-emitter voltage is 1.237 to 1.288 V at the five corners (row vce_vcc_ramp). VDDL may sit anywhere in its range at any corner: the row gain_lg_vddl holds the low gain to 4 to 8 dB with VDDL at 1.08 and 1.32 V at every corner, and it spans 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V).
+VCC may ramp up with VDDL, EN and IREF already present: the bench dc_vcc_ramp ramps VCC from 0 V in 100 ns and in 150 ns with the others present from the start and no supply lead, and the highest HBT collector-emitter voltage is 1.207 to 1.315 V at the five corners (row vce_vcc_ramp). VCC and VDDL may also ramp together: the bench dc_supply_ramp ramps both from 0 V in 100 ns and in 150 ns, with EN and LOWGAIN from sg13g2_buf_1 buffers on VDDL (EN's input high), IREF drawn from VCC with 0.15 V of headroom and no supply lead, and the highest HBT collector-emitter voltage is 1.263 to 1.388 V at the five corners (row vce_supply_ramp). VDDL may sit anywhere in its range at any corner: the row gain_lg_vddl holds the low gain to 4 to 8 dB with VDDL at 1.08 and 1.32 V at every corner, and it spans 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V).
 
 IREF must not be removed while EN is high. When it is lost for 300 ns with EN high (bench dc_iref_loss), the large beta helper settles near its open-base breakdown, 1.63 to 1.82 V on the extracted core, above the 1.5 V limit. That case is open.
 
@@ -133,7 +133,7 @@ Rows of the specification at each corner (the last column says whether a figure 
 
 .. include:: results_corners.rst
 
-The worst cases on the extracted core, with their margins, are: high gain 15.26 dB at ss_hot (1.26 dB), noise figure 4.30 dB at ss_hot (0.70 dB), S11 -13.22 dB at ss_hot (5.22 dB), mu 1.0381 in both modes at ff_hot, low gain 6.14 to 6.49 dB at the corners' own VDDL and 5.14 to 7.33 dB with VDDL at either end of its range (0.67 dB to the 8 dB limit at ff_cold), and Vce 1.455 V at ff_hot (45 mV). mu is least at 1 GHz at every corner, where the DC block and T1's grounded primary make both ports nearly lossless. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.83 dB and the highest Vce 1.384 V. The stretch noise figure of 3.5 dB at typical is met with 3.47 dB.
+The worst cases on the extracted core, with their margins, are: high gain 15.26 dB at ss_hot (1.26 dB), noise figure 4.30 dB at ss_hot (0.70 dB), S11 -13.22 dB at ss_hot (5.22 dB), mu 1.0381 in both modes at ff_hot, low gain 6.14 to 6.49 dB at the corners' own VDDL and 5.14 to 7.33 dB with VDDL at either end of its range (0.67 dB to the 8 dB limit at ff_cold), and Vce 1.454 V at ff_hot (46 mV). mu is least at 1 GHz at every corner, where the DC block and T1's grounded primary make both ports nearly lossless. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.78 dB and the highest Vce 1.385 V. The stretch noise figure of 3.5 dB at typical is met with 3.47 dB.
 
 High gain spreads from 15.3 dB (ss_hot) to 18.8 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window, stability and the integration cases allow. The model's input 1 dB compression point is least at ff_cold in high gain, -15.60 dBm (6.40 dB inside the -22 dBm limit), and at ss_cold in low gain, -4.23 dBm (11.77 dB inside -16 dBm), and it lies above the transistors' own points at every corner (see Agreement with the transistors). The model's gain lies 0.31 to 0.81 dB from the transistors' small-signal gain (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -6.02 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after the first of its nine units and so cuts the stack current to about 1.6 mA, is no longer caught by ip1db_hg: the model's point stays at -16.0 to -20.0 dBm and the transistors' staircase gives -18.5 to -22.1 dBm, from the same unsettled 7-period steps as below. It stands in ``signoff/pending`` as a listed miss.
 
@@ -144,13 +144,13 @@ RC extraction
 
 .. include:: results_rc.rst
 
-On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.42 to -0.27 dB and adds 0.20 to 0.24 dB of NF. At ff_cold ngspice found the RC netlist's operating point only by its transient fallback, which signoff notes, and that corner's high gain was 18.35 dB in the clean-clone run against 17.91 dB in a single-bench run of the same GDS (``signoff sim signoff/lna_rc.toml`` at the five corners).
+On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.42 to -0.27 dB and adds 0.20 to 0.24 dB of NF. Before the RF benches started Newton from the enabled bias point, ngspice found the RC netlist's operating point at ff_cold only by its transient fallback, and that corner's high gain moved between runs (18.35 and 17.91 dB). In the clean-clone run of this design every operating point converged without the fallback, and the high gain at ff_cold is 18.35 dB.
 
 Bench figures that no row of the specification judges:
 
 .. include:: results_extras.rst
 
-``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.43 to 4.55 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most. The supply ramp with EN already high is the bench dc_vcc_ramp (row vce_vcc_ramp), which reaches at most 1.288 V (ss_hot, 100 ns ramp). With the feed resistor's drop, X sits at 1.125 V (ss_hot) to 1.307 V (ff_cold) while enabled.
+``dc.vce_max_v`` covers every state of the dc bench: the VCC ramp with VDDL missing and IREF present, EN high before IREF, the enabled modes, and the disabled state. The stack current is ``dc.istack_ma``, the current in Le, and holds within 4.43 to 4.55 mA. The disabled supply current (``dc.idis_ua``) is 23.8 uA at most. The supply ramp with EN already high is the bench dc_vcc_ramp (row vce_vcc_ramp), which reaches at most 1.315 V (ss_hot, 100 ns ramp), and VCC ramping together with VDDL is the bench dc_supply_ramp (row vce_supply_ramp), which reaches at most 1.388 V (ff_hot, 100 ns ramp). With the feed resistor's drop, X sits at 1.125 V (ss_hot) to 1.307 V (ff_cold) while enabled.
 
 Integration
 -----------

@@ -299,3 +299,8 @@ Later findings
      - low
      - Documents corrected.
      - A run with VDDL at 0 V and EN high.
+   * - L4
+     - VCC and VDDL ramping together in 100 or 150 ns, with EN from a buffer on VDDL, put Q2 at up to 1.72 V, because the mirror started before VB2 was up.
+     - high
+     - A second switch on sg, the X sink's delayed enable, in series with the enable switch, so d falls and the dump releases the mirror after VB2 in every order of the supplies and EN.
+     - Row vce_supply_ramp at every corner.

@@ -248,12 +248,23 @@ The first clean-clone run of this design took 2157 s of wall time and 164.4 CPU-
 RC operating point at ff_cold
 -----------------------------
 
-On the RC extraction at ff_cold, ngspice finds the operating point of sp_hg and sp_tolerance (and in one of two runs of noise_hg) only by its transient fallback, after dynamic and true gmin stepping and source stepping fail at nodes of the bias block, and signoff notes it. Two clean-clone runs of the same design gave 18.306 and 18.336 dB of gain there, and the other corners agree to 0.0002 dB. The figures at ff_cold lie far inside their limits, and the cause is not yet found. A nodeset or a start-up state for the bias block has not been tried. With the 44 um gain-step switch, a single-bench run (``signoff sim signoff/lna_rc.toml`` at the five corners) gave 17.91 dB there and the next clean-clone run 18.35 dB, a spread of 0.43 dB, while the other four corners agreed to the three decimals that the single-bench run printed.
+On the RC extraction at ff_cold, ngspice finds the operating point of sp_hg and sp_tolerance (and in one of two runs of noise_hg) only by its transient fallback, after dynamic and true gmin stepping and source stepping fail at nodes of the bias block, and signoff notes it. Two clean-clone runs of the same design gave 18.306 and 18.336 dB of gain there, and the other corners agree to 0.0002 dB. The figures at ff_cold lie far inside their limits, and the cause is not yet found. A nodeset or a start-up state for the bias block has not been tried. With the 44 um gain-step switch, a single-bench run (``signoff sim signoff/lna_rc.toml`` at the five corners) gave 17.91 dB there and the next clean-clone run 18.35 dB, a spread of 0.43 dB, while the other four corners agreed to the three decimals that the single-bench run printed. Since the RF benches start Newton from the enabled bias point (see VCC and VDDL ramping together), no operating point of the RC configuration needed the fallback in the clean-clone run of this design, and the high gain at ff_cold was 18.35 dB. Why the fallback's figure moved between runs was not found.
 
 Supply ramp with EN already high
 --------------------------------
 
 With VDDL, EN and IREF present before VCC, a ramp of 100 or 150 ns put the small beta helper at 1.59 to 2.30 V on the extracted core (bench dc_vcc_ramp, 1.59 to 1.83 V at 100 ns and 2.02 to 2.30 V at 150 ns over the five corners). The reference dump's capacitor returned to VCC so that ddelay would track a ramp while EN is low. With EN high, d sits at ground and the ramp coupled about 1.3 V into ddelay through the 100 kohm, so the dump took IREF while the helper rail, already on, followed VCC with the helpers' bases starved. The dc bench ramped VCC only with EN low, so no run had shown it. The capacitor now returns to ground and is 0.3 pF instead of 0.79 pF, so the delay is about 30 ns. That is short enough for ddelay to follow d early in a 100 ns ramp with EN low, and the order of the enable edges holds in the dc bench of the clean-clone run: VB2 reaches 90 % of its value 9 to 18 ns after EN rises and the stack half its current 41 to 56 ns after, and when EN falls the helper rail drops within 7 to 12 ns while the IREF node stays above 0.5 V for 44 to 89 ns. dc_vcc_ramp gives 1.237 to 1.288 V at the five corners, and ramps of 120 ns to 3 us, IREF drawn from VCC, and VCC falling to 0 V and returning in 100 ns with EN high gave 1.19 to 1.29 V in copies of the bench at the five corners, except the 3 us ramp at ff_hot, which stopped on a time step too small in that copy and gave no figure. The faster dump made the mirror start 40 to 60 ns after EN rises, where steps of 10 ns stopped the dc benches on a time step too small at ss_hot, so both dc benches take breakpoints every 2 ns for 100 ns after EN rises. The new bench itself stopped at ss_hot and ff_hot near the top of the ramp with steps of 1 ns, where the helper rail snaps on within a nanosecond, and it takes steps of 0.5 ns.
+
+VCC and VDDL ramping together
+-----------------------------
+
+With VCC and VDDL ramping from 0 V together and EN driven by a sg13g2_buf_1 on VDDL with its input high (bench dc_supply_ramp), the highest HBT collector-emitter voltage on the extracted core was 1.263 to 1.717 V, and Q2 passed 1.5 V at ss_hot (1.717 V, 100 ns ramp) and ss_cold (1.689 V) in both ramps (``signoff sim signoff/lna.toml dc_supply_ramp`` at the five corners). While EN was still below the enable switches' threshold, d followed VCC only to about 0.65 V and ddelay, behind its 30 ns delay to ground, stayed at 0.4 V or less, below the dump's threshold, so the dump never took IREF and the IREF node was already at 1.1 to 1.3 V (ss_cold, 100 ns ramp, a copy of the bench that saves the bias nodes). When EN switched, near the top of the ramp, the rail's gate fell with d, the helper rail came up within a few ns and VB1 rose while VB2's divider was only starting, so Q1 pulled X down under a VB2 that was still low. The dump's delay holds the mirror back only when ddelay starts high, which is when EN rises after VCC. The dc bench ramps VCC with EN low and dc_vcc_ramp has EN high before VCC, so neither showed it.
+
+The first trial drove ddelay from off2 instead of d, so that the dump would follow VB2's switch. On a copy of the extracted netlist it reached 2.10 V across the small helper at ss_hot with a 150 ns ramp, because ddelay lagged off2 during the ramp and the dump took IREF after the rail was up, and dc_vcc_ramp stopped at ss_cold on a failed operating point. The second put a switch on sg, the X sink's delayed enable, in series with the rail's gate pull-down. Its dc benches held every HBT to 1.37 V, but it left the IREF node charged while the rail waited, so the mirror still snapped on. In its clean-clone run the RC extraction's sp_tolerance found no operating point at tt and one more corner, because ngspice's transient fallback stopped on a time step too small at the large helper, and sp_lg, tran and sp_integration needed that fallback at ff_cold. The switch (xmgs) now sits in series with the enable switch, so d itself waits for sg. The dump then holds IREF until about 30 ns after d falls in every order of VCC, VDDL and EN, and the mirror always starts from a released IREF node with VB2 up. The rail still drops at once when EN falls.
+
+dc_supply_ramp gives 1.263 to 1.388 V (Q1 at ff_hot with a 100 ns ramp, while VB2 is up and the stack has not started), dc_vcc_ramp 1.207 to 1.315 V, dc.vce_max_v 1.454 V (ff_hot), and dc.t_on_ns rose from 48 to 76 ns to 72 to 126 ns (single-bench runs of dc, dc_iref_loss, dc_vcc_ramp and dc_supply_ramp at the five corners, and the same figures in the clean-clone run). The mirror now starts up to 126 ns after EN, so the dc benches' 2 ns breakpoint grids span 200 ns. Copies of the bench at the five corners on the drawn core gave 1.19 to 1.46 V, and the stack reached its current in every one: ramps of 200 ns to 3 us, IREF from a host mirror on a 2.6 V rail of its own, VDDL 300 ns after VCC and VCC 300 ns after VDDL followed by VCC falling to 0 V for 1 us and returning with EN high, and VCC at 2.4 and 2.6 V with VDDL at 1.08 and 1.32 V. The highest, 1.460 V, is Q1 at ss_hot with VCC at 2.6 V and VDDL at 1.08 V, the same state that sets dc.vce_max_v.
+
+From zero, Newton still failed on the final core at some corners, and ngspice's transient fallback then gave operating points that moved the low gain at ff_cold by 0.0009 dB. With a slower supply ramp in the fallback (optran) it gave 5.99 dB and -25.9 dB there, so the fallback is not trusted. A nodeset of the enable logic's nets (d, dslow, on2, off2 and sg at their enabled levels, in the benches' supplies) made every RF bench at the five corners, sp_hg with 30 samples at tt and the RC configuration's three benches converge by gmin stepping in single-bench runs, and the low gain at ff_cold came within 0.0001 dB of the landed core's. Three clean-clone runs then failed in turn. In the first, the nodeset's high levels were written as {vdd}, and in a deck without those nets ngspice stopped on a syntax error instead of ignoring them, which stopped the model bench, whose stage decks place the core without the amplifier's top cell. In the second, with plain numbers, sp_integration under the planted fault supply_feed_rsil found no operating point at ss_hot, because under a planted layout fault the extraction gives the bias block's inner nets no names and the nodeset did not apply. The nodeset was moved to IREF, VB1, VB2 and X, nets that keep their names in every netlist, at the enabled bias point at tt, rounded (1.7, 0.9, 2.1 and 1.2 V). Rerun with it, the 90 RF decks of the second run (the five corners, the 30 samples, the RC configuration, and the planted faults supply_feed_rsil and base_feed_thin) all converged without the transient fallback. In the third run the model bench stopped at ff_cold, where the stage deck of Q1's output impedance took the guess for IREF and failed source stepping. The nodeset therefore lives in benches/fixture.spice, which only the whole-amplifier decks include, and the stage decks start from zero as before. Without IREF the guess is not enough: five of the 30 samples of sp_hg in the third run found no operating point when rerun with VB1, VB2 and X alone.
 
 Low gain above 8 dB at the low end of VDDL
 ------------------------------------------

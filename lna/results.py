@@ -44,8 +44,10 @@ def worst(row, records):
 
 def configured_netlist(run):
     """What a models run's configured netlists are: 'extracted' when every cell's netlist in the
-    run folder comes from the layout, else 'configured' as the run writes it."""
-    netlists = sorted((Path(run) / "netlists").glob("*.spice"))
+    run folder comes from the layout, else 'configured' as the run writes it. The kit's standard
+    cells that a bench uses as host logic are not part of the amplifier and are passed over."""
+    netlists = sorted(path for path in (Path(run) / "netlists").glob("*.spice")
+                      if not path.name.startswith("sg13g2_"))
     if netlists and all("extracted" in path.read_text().split("\n", 1)[0] for path in netlists):
         return "extracted"
     return "configured"

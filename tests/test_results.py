@@ -136,6 +136,8 @@ def test_configured_netlist_reads_the_run_folder(tmp_path):
     assert results.configured_netlist(tmp_path) == "configured"
     (tmp_path / "netlists" / "lna_core.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core a\n")
     assert results.configured_netlist(tmp_path) == "extracted"
+    (tmp_path / "netlists" / "sg13g2_buf_1.schematic.spice").write_text("* sg13g2_buf_1\n")
+    assert results.configured_netlist(tmp_path) == "extracted"
     (tmp_path / "netlists" / "other.spice").write_text("* other, as written\n")
     assert results.configured_netlist(tmp_path) == "configured"
 
