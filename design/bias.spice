@@ -89,8 +89,8 @@ xrxb x vss vss rppd w=0.5u l=119u b=0
 xrd vcc d vss rppd w=0.5u l=385u b=0
 xmen dn en vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 * d also waits for sg, the sink's delayed enable, so the helper rail and the dump's release
-* follow VB2 in every order of VCC, VDDL and EN. With EN alone, a d that fell with VCC still
-* low never charged ddelay, and the mirror snapped on before VB2 was up.
+* follow VB2 in every order of VCC, VDDL and EN. Without it, EN rising with VCC pulled d down
+* before ddelay had charged, and the mirror started before VB2 was up.
 xmgs d sg dn vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * VB2 on early and off late

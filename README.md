@@ -70,7 +70,7 @@ The planted faults x_divider_to_vcc (caught by vce), supply_feed_rsil (mu_hg_int
 
 The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 15.26 dB at ss_hot) give SIGNOFF PASS. The core measures 492 by 248.8 um, 122,410 um² (`lna_core.area_um2` of that run).
 
-That clean-clone run of `.ci/run` took 1600 s of wall time and 9137 s of user CPU time (152.3 CPU-minutes) on 8 cores: 1382 s for `signoff/lna.toml` (720 s for its rows, 662 s for its planted faults), 24 s for `signoff/lna_core.toml` and 165 s for `signoff/lna_rc.toml`, inside the aim of 30 minutes and 160 CPU-minutes. `.ci/run` prints both figures at its end. The benches without a noise analysis solve with KLU, the dc benches take steps of up to 10 ns with breakpoint grids after IREF returns and after EN rises, the supply-ramp benches take steps of 0.5 ns over 1.2 us and 1 us, and the model bench runs four decks at once with staircases in 3 dB steps.
+That clean-clone run of `.ci/run` took 1622 s of wall time and 9230 s of user CPU time (153.8 CPU-minutes) on 8 cores: 1376 s for `signoff/lna.toml` (714 s for its rows, 661 s for its planted faults), 25 s for `signoff/lna_core.toml` and 197 s for `signoff/lna_rc.toml`, inside the aim of 30 minutes and 160 CPU-minutes. `.ci/run` prints both figures at its end. The benches without a noise analysis solve with KLU, the dc benches take steps of up to 10 ns with breakpoint grids after IREF returns and after EN rises, the supply-ramp benches take steps of 0.5 ns over 1.2 us and 1 us, and the model bench runs four decks at once with staircases in 3 dB steps.
 
 The figures at each corner, the integration cases, the RF straps and leads, the ground and its returns, the floorplan with the coils' outlines, and the bench figures that no row judges are in the datasheet. The crossings of the specification's ranges (`make crossings`, run on this design) are all met.
 
