@@ -10,7 +10,7 @@ Two npn13G2 common-emitter stages are stacked on one bias current of 4.5 mA, so 
 
 At DC Q1 is the current sink set by the mirror, and Q2 is an emitter follower whose base sits at VB2, so X sits one Vbe below VB2. Q2's base cold end is bypassed to ground, which keeps the follower stiff at the enable edges. Every bypass at X is split equally between GND and VCC, so X follows a supply ramp.
 
-The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low, with or without VDDL, and EN high turns it on even when VDDL is missing. When EN rises, VB2's divider switches on first. The enable node that starts the mirror follows the X sink's enable about 15 ns later, and the reference current, sunk to ground while the amplifier is off, is released about 30 ns after that, whichever of VCC, VDDL and EN comes up last.
+The bias block holds the mirror, the VB2 string, an always-on divider that holds X near half the supply while the stack is off, and the enable logic. The mirror's ratio of about 45 is set by emitter resistors (RE1 and a chain of nine copies of it at a fifth of its width), not by emitter area. The amplifier is off whenever EN is low, with or without VDDL, and EN high turns it on even when VDDL is missing. When EN rises, VB2's divider switches on first. The enable node that starts the mirror follows the X sink's enable about 15 ns later, whichever of VCC, VDDL and EN comes up last, so the mirror always starts after VB2 is up. With VCC already up, the reference current is sunk to ground while the amplifier is off and released about 30 ns after that node falls.
 
 The low-gain mode switches a 0.6 pF capacitor, a 7 ohm rppd and a 44 um sg13_lv switch from Q1's base to ground, which lowers the gain by 11.1 dB at tt (9.0 dB at ss_hot, 12.3 dB at ff_cold). The switch's gate is driven at VDDL, and its on-resistance (13 to 17 ohm at tt) follows VDDL, which moves the low gain by 0.8 to 1.2 dB over VDDL's range.
 

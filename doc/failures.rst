@@ -260,7 +260,7 @@ VCC and VDDL ramping together
 
 With VCC and VDDL ramping from 0 V together and EN driven by a sg13g2_buf_1 on VDDL with its input high (bench dc_supply_ramp), the highest HBT collector-emitter voltage on the extracted core was 1.263 to 1.717 V, and Q2 passed 1.5 V at ss_hot (1.717 V, 100 ns ramp) and ss_cold (1.689 V) in both ramps (``signoff sim signoff/lna.toml dc_supply_ramp`` at the five corners). While EN was still below the enable switches' threshold, d followed VCC only to about 0.65 V and ddelay, behind its 30 ns delay to ground, stayed at 0.4 V or less, below the dump's threshold, so the dump never took IREF and the IREF node was already at 1.1 to 1.3 V (ss_cold, 100 ns ramp, a copy of the bench that saves the bias nodes). When EN switched, near the top of the ramp, the rail's gate fell with d, the helper rail came up within a few ns and VB1 rose while VB2's divider was only starting, so Q1 pulled X down under a VB2 that was still low. The dump's delay holds the mirror back only when ddelay starts high, which is when EN rises after VCC. The dc bench ramps VCC with EN low and dc_vcc_ramp has EN high before VCC, so neither showed it.
 
-The first trial drove ddelay from off2 instead of d, so that the dump would follow VB2's switch. On a copy of the extracted netlist it reached 2.10 V across the small helper at ss_hot with a 150 ns ramp, because ddelay lagged off2 during the ramp and the dump took IREF after the rail was up, and dc_vcc_ramp stopped at ss_cold on a failed operating point. The second put a switch on sg, the X sink's delayed enable, in series with the rail's gate pull-down. Its dc benches held every HBT to 1.37 V, but it left the IREF node charged while the rail waited, so the mirror still snapped on. In its clean-clone run the RC extraction's sp_tolerance found no operating point at tt and one more corner, because ngspice's transient fallback stopped on a time step too small at the large helper, and sp_lg, tran and sp_integration needed that fallback at ff_cold. The switch (xmgs) now sits in series with the enable switch, so d itself waits for sg. The dump then holds IREF until about 30 ns after d falls in every order of VCC, VDDL and EN, and the mirror always starts from a released IREF node with VB2 up. The rail still drops at once when EN falls.
+The first trial drove ddelay from off2 instead of d, so that the dump would follow VB2's switch. On a copy of the extracted netlist it reached 2.10 V across the small helper at ss_hot with a 150 ns ramp, because ddelay lagged off2 during the ramp and the dump took IREF after the rail was up, and dc_vcc_ramp stopped at ss_cold on a failed operating point. The second put a switch on sg, the X sink's delayed enable, in series with the rail's gate pull-down. Its dc benches held every HBT to 1.37 V, but it left the IREF node charged while the rail waited, so the mirror still snapped on. In its clean-clone run the RC extraction's sp_tolerance found no operating point at tt and one more corner, because ngspice's transient fallback stopped on a time step too small at the large helper, and sp_lg, tran and sp_integration needed that fallback at ff_cold. The switch (xmgs) now sits in series with the enable switch, so d itself waits for sg. The helper rail, which needs d low, and the dump's release therefore follow VB2 in every order of VCC, VDDL and EN, and the rail still drops at once when EN falls. In a fast ramp the dump only partly holds IREF: at ss_hot with a 100 ns ramp ddelay reaches only 0.95 V and the IREF node stays at 1.2 to 1.3 V, but the rail stays off until d falls, so VB1 stays near 0.5 V and VB2 is up about 35 ns before the mirror starts (the clean-clone run's raw file, and a copy of the bench that saves the bias nodes).
 
 dc_supply_ramp gives 1.263 to 1.388 V (Q1 at ff_hot with a 100 ns ramp, while VB2 is up and the stack has not started), dc_vcc_ramp 1.207 to 1.315 V, dc.vce_max_v 1.454 V (ff_hot), and dc.t_on_ns rose from 48 to 76 ns to 72 to 126 ns (single-bench runs of dc, dc_iref_loss, dc_vcc_ramp and dc_supply_ramp at the five corners, and the same figures in the clean-clone run). The mirror now starts up to 126 ns after EN, so the dc benches' 2 ns breakpoint grids span 200 ns. Copies of the bench at the five corners on the drawn core gave 1.19 to 1.46 V, and the stack reached its current in every one: ramps of 200 ns to 3 us, IREF from a host mirror on a 2.6 V rail of its own, VDDL 300 ns after VCC and VCC 300 ns after VDDL followed by VCC falling to 0 V for 1 us and returning with EN high, and VCC at 2.4 and 2.6 V with VDDL at 1.08 and 1.32 V. The highest, 1.460 V, is Q1 at ss_hot with VCC at 2.6 V and VDDL at 1.08 V, the same state that sets dc.vce_max_v.
 
