@@ -91,7 +91,7 @@ xmen dn en vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 * d also waits for sg, the sink's delayed enable, so the helper rail and the dump's release
 * follow VB2 in every order of VCC, VDDL and EN. Without it, EN rising with VCC pulled d down
 * before ddelay had charged, and the mirror started before VB2 was up.
-* 2 um, as xmg: in series with xmen it holds d within 25 mV of ground against 200 kohm
+* 2 um, as xmg: in series with xmen it holds d within 25 mV of ground against 200 kohm (ss_hot)
 xmgs d sg dn vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * VB2 on early and off late
