@@ -266,6 +266,11 @@ dc_supply_ramp gives 1.263 to 1.388 V (Q1 at ff_hot with a 100 ns ramp, while VB
 
 From zero, Newton still failed on the final core at some corners, and ngspice's transient fallback then gave operating points that moved the low gain at ff_cold by 0.0009 dB. With a slower supply ramp in the fallback (optran) it gave 5.99 dB and -25.9 dB there, so the fallback is not trusted. A nodeset of the enable logic's nets (d, dslow, on2, off2 and sg at their enabled levels, in the benches' supplies) made every RF bench at the five corners, sp_hg with 30 samples at tt and the RC configuration's three benches converge by gmin stepping in single-bench runs, and the low gain at ff_cold came within 0.0001 dB of the landed core's. Three clean-clone runs then failed in turn. In the first, the nodeset's high levels were written as {vdd}, and in a deck without those nets ngspice stopped on a syntax error instead of ignoring them, which stopped the model bench, whose stage decks place the core without the amplifier's top cell. In the second, with plain numbers, sp_integration under the planted fault supply_feed_rsil found no operating point at ss_hot, because under a planted layout fault the extraction gives the bias block's inner nets no names and the nodeset did not apply. The nodeset was moved to IREF, VB1, VB2 and X, nets that keep their names in every netlist, at the enabled bias point at tt, rounded (1.7, 0.9, 2.1 and 1.2 V). Rerun with it, the 90 RF decks of the second run (the five corners, the 30 samples, the RC configuration, and the planted faults supply_feed_rsil and base_feed_thin) all converged without the transient fallback. In the third run the model bench stopped at ff_cold, where the stage deck of Q1's output impedance took the guess for IREF and failed source stepping. The nodeset therefore lives in benches/fixture.spice, which only the whole-amplifier decks include, and the stage decks start from zero as before. Without IREF the guess is not enough: five of the 30 samples of sp_hg in the third run found no operating point when rerun with VB1, VB2 and X alone.
 
+Operating point left to gmin stepping
+-------------------------------------
+
+The clean-clone run of the design above passed here, but on CI's host the RC configuration's sp_tolerance found no operating point at ss_hot: gmin stepping, source stepping and the transient fallback all failed there. From the nodeset of IREF, VB1, VB2 and X, Newton had failed in nearly every RF deck, and each operating point came from dynamic or true gmin stepping, which rounding on another host can tip. Op-only copies of 50 RF decks of the run here (the five corners of the RC configuration's three benches and of sp_hg, sp_lg, sp_integration and noise_hg, five samples of sp_hg, and the decks of the planted faults supply_feed_rsil and base_feed_thin), each rerun six times with the temperature moved by 0 to 0.0005 C, converged by Newton in 33 of 300 runs, by gmin stepping in 265, and not at all in 2 (sp_tolerance at ss_hot and supply_feed_rsil's sp_integration at ff_hot). Newton failed even from the converged values of every named net, and converged from a nodeset of every node. The nodes that decide it are the HBTs' thermal nodes: with the named nets and the thermal nodes set, whether at their converged rise or at 0 or 5 K, Newton converged at ss_hot, and without the thermal nodes it did not. During the failing Newton iteration ngspice reports that the HBT's temperature limiting function received NaN. benches/fixture.spice now sets the pins and test points, the bias block's named nets and the eleven thermal nodes at the enabled point at tt, rounded. The same reruns, four of each of 60 decks (the 50 above, lna_core's sp_hg and tran at the five corners), converged by Newton in 229 of 240 runs. The other 11 are the decks of supply_feed_rsil, where the fault leaves the bias block's inner nets and the reference transistor unnamed; they converged by gmin stepping in those runs and in eight more of each corner. The model bench's stage decks, which do not take the nodeset, still converge by gmin stepping (true gmin stepping in 3 of their 95 operating points in the run here); they were not rerun in this way. After the change, ``signoff sim`` of the RC configuration's sp_tolerance and of the model bench at ss_hot gave the figures of the run here (gain 14.871 dB, and the model's 1.1107 dB error of ip1db_hg), with every whole-amplifier operating point by Newton.
+
 Low gain above 8 dB at the low end of VDDL
 ------------------------------------------
 
