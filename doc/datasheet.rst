@@ -97,7 +97,7 @@ Measurement conventions
 
 S-parameters are referred to 50 ohm at both ports, with the mixer's 30 fF as part of the load at RFOUT. The noise figure comes from ngspice's .noise at 24.125 GHz with the source resistor and the mixer's 50 ohm written noiseless. The source's noise is taken at 290 K whatever the circuit temperature, and the mixer's own noise belongs to the mixer. The tone gain is the fundamental at RFOUT over the last 20 periods of a 5 ns transient of a -40 dBm tone from 50 ohm. DC power includes VCC, VDDL and the IREF pin over a window of the dc bench before LOWGAIN first toggles. Input power is the power available from the 50 ohm source, and the input 1 dB compression point is the available input power at which the gain has fallen 1 dB below its value at -40 dBm.
 
-Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. These levels have not settled, so a steady tone compresses at a lower input level than the staircases show. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 200 ns after IREF returns and after EN rises, where longer steps stopped the run (see the design failures). On the design before the present bias, against steps of at most 1 ns, dc.vce_max_v moved by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns; that comparison was not repeated. The supply-ramp benches dc_vcc_ramp and dc_supply_ramp take steps of 0.5 ns, because steps of 1 ns stopped dc_vcc_ramp at the hot corners and steps of 2 ns stopped dc_supply_ramp at ss_hot, both where the mirror starts. The RF benches and the model bench's whole-amplifier decks start the operating point's Newton iteration from the enabled bias point at tt, rounded: a .nodeset in ``benches/fixture.spice`` of the pins, the bias block's nets and every HBT's thermal node. Without the thermal nodes Newton failed in nearly every deck, and the operating point then depended on gmin stepping, which failed on one host and not on another, or on ngspice's transient fallback, whose operating points could not be trusted (see the design failures). The model bench's stage decks start from zero and converge by gmin stepping. The S-parameter, tone and dc benches solve with KLU, which gives the figures of ngspice's default solver to at least six digits at tt in a fraction of the time. The noise benches and the model bench keep the default solver, because .noise does not run with KLU and the model bench's operating points did not converge with it.
+Run lengths are held near CI's budget of 30 minutes and 160 CPU-minutes on 8 cores. The tone bench runs 3 ns in each mode and reads the gain over the last 20 periods; a 5 ns run gives the same gain to 0.0001 dB at tt. The model bench holds each staircase level 7 periods and measures the last 3; at tt the transistors' high-gain 1 dB point reads 0.23 dB higher with 6 periods than with 8. These levels have not settled, so a steady tone compresses at a lower input level than the staircases show. The dc benches take steps of up to 10 ns, with a breakpoint every 2 ns for the 200 ns after IREF returns and after EN rises, where longer steps stopped the run (see the design failures). On the design before the present bias, against steps of at most 1 ns, dc.vce_max_v moved by at most 1.0 mV and dc.t_on_ns by at most 0.17 ns; that comparison was not repeated. The supply-ramp benches dc_vcc_ramp and dc_supply_ramp take steps of 0.5 ns, because steps of 1 ns stopped dc_vcc_ramp at the hot corners and steps of 2 ns stopped dc_supply_ramp at ss_hot, both where the mirror starts. The RF benches and the model bench's whole-amplifier decks start the operating point's Newton iteration from the enabled bias point at tt, rounded: a .nodeset in ``benches/fixture.spice`` of the pins, the bias block's nets and every HBT's thermal node. Without the thermal nodes Newton failed in nearly every deck, and the operating point then depended on gmin stepping, which failed on one host and not on another, or on ngspice's transient fallback, whose operating points could not be trusted (see the design failures). The model bench's stage decks take the same nodeset with the amplifier's instance name taken off. The S-parameter, tone and dc benches solve with KLU, which gives the figures of ngspice's default solver to at least six digits at tt in a fraction of the time. The noise benches and the model bench keep the default solver, because .noise does not run with KLU and the model bench's operating points did not converge with it.
 
 Operating conditions and limits of use
 --------------------------------------

@@ -133,6 +133,16 @@ def two_tone_sources(name, positive, negative, resistance, level_dbm):
 
 # decks
 
+def stage_nodeset():
+    """The fixture's starting point for Newton, for a deck that places the core without the
+    amplifier's top cell: the same nets and thermal nodes with the instance name xdut taken off."""
+    fixture = ROOT / "benches" / "fixture.spice"
+    lines = [line for line in fixture.read_text().splitlines() if line.startswith(".nodeset")]
+    if not lines:
+        raise ModelError(f"{fixture} holds no .nodeset")
+    return [line.replace("v(xdut.", "v(") for line in lines]
+
+
 def _head(title, header, netlist, lowgain):
     return [
         title,
@@ -143,6 +153,7 @@ def _head(title, header, netlist, lowgain):
         f".include {ROOT / 'benches' / 'supplies.spice'}",
         "",
         f"xcore {CORE_PORTS} core_pins",
+        *stage_nodeset(),
         "xoutput c2 rfout vccl 0 output_network",
         "cmixer rfout 0 30f",
         f"rmixer rfout 0 {LOAD_OHM:g} noisy=0",

@@ -152,6 +152,17 @@ def test_no_deck_holds_a_node_between_capacitors():
     assert floating_nodes(CASES.joinpath("floating_node.cir").read_text().splitlines()) == ["n"]
 
 
+def test_stage_decks_take_the_fixture_nodeset_without_the_top_instance():
+    fixture = Path(stages.ROOT, "benches", "fixture.spice").read_text().splitlines()
+    amplifier = [line for line in fixture if line.startswith(".nodeset")]
+    lines = stages.input_impedance_deck(Path("header.spice"), Path("cells.spice"))
+    nodeset = [line for line in lines if line.startswith(".nodeset")]
+    assert len(nodeset) == len(amplifier) > 0
+    assert not any("xdut." in line for line in nodeset)
+    # Q2's thermal node under the stage decks' core instance
+    assert "v(xcore.xcore.x174.t)=9.27" in " ".join(nodeset)
+
+
 def run_case(folder, name):
     return stages.run_deck(folder, name, (CASES / f"{name}.cir").read_text().splitlines())
 
