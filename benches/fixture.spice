@@ -10,15 +10,16 @@ xdut rfin rfout vcc vddl iref en lowgain 0 lna
 cmixer rfout 0 30f
 
 * Newton starts from the enabled bias point at tt, rounded: the pins and test points, the
-* bias block's nets and every HBT's thermal node (its temperature rise in K). Left at zero,
-* the thermal nodes ran away in the first iteration ("temperature limiting function received
-* NaN"), Newton failed at every corner, and the operating point hung on gmin stepping, which
-* failed in some runs on other hosts. The extraction names the bias block's nets and unpaired
-* transistors after the schematic, and numbers the transistors of the three parallel pairs:
-* X170 and X171 the large helper, X172 and X173 Q1's halves, X174 and X175 Q2's halves. A
-* node that a netlist lacks (inner nets under a planted layout fault, or a renumbered drawing)
-* is ignored, and that deck falls back to gmin stepping. Plain numbers only: ngspice stops on
-* an expression at a missing node.
+* bias block's nets and every HBT's thermal node (its temperature rise in K). Without the
+* thermal nodes, Newton failed in nearly every deck, at ss_hot even from the converged values
+* of the named nets (ngspice reported that the HBT's temperature limiting function received
+* NaN), and the operating point hung on gmin stepping, which found none in one deck on
+* another host. The extraction names the bias block's nets and unpaired transistors after the
+* schematic, and numbers the transistors of the three parallel pairs: X170 and X171 the large
+* helper, X172 and X173 Q1's halves, X174 and X175 Q2's halves. A node that a netlist lacks
+* (inner nets under a planted layout fault, or a renumbered drawing) is ignored, and that deck
+* falls back to gmin stepping. Plain numbers only: ngspice stops on an expression at a
+* missing node. The model bench's stage decks take these lines without "xdut.".
 .nodeset v(iref)=1.74 v(xdut.vb1)=1.02 v(xdut.vb2)=2.07 v(xdut.x)=1.21
 .nodeset v(xdut.b1)=1.01 v(xdut.b1c)=1.01 v(xdut.e1)=0.18 v(xdut.e1l)=0.18 v(xdut.c1)=1.21
 .nodeset v(xdut.b2)=2.07 v(xdut.b2c)=2.07 v(xdut.e2)=1.22 v(xdut.c2)=2.44 v(xdut.vccl)=2.45

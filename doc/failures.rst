@@ -269,7 +269,7 @@ From zero, Newton still failed on the final core at some corners, and ngspice's 
 Operating point left to gmin stepping
 -------------------------------------
 
-The clean-clone run of the design above passed here, but on CI's host the RC configuration's sp_tolerance found no operating point at ss_hot: gmin stepping, source stepping and the transient fallback all failed there. From the nodeset of IREF, VB1, VB2 and X, Newton had failed in nearly every RF deck, and each operating point came from dynamic or true gmin stepping, which rounding on another host can tip. Op-only copies of 50 RF decks of the run here (the five corners of the RC configuration's three benches and of sp_hg, sp_lg, sp_integration and noise_hg, five samples of sp_hg, and the decks of the planted faults supply_feed_rsil and base_feed_thin), each rerun six times with the temperature moved by 0 to 0.0005 C, converged by Newton in 33 of 300 runs, by gmin stepping in 265, and not at all in 2 (sp_tolerance at ss_hot and supply_feed_rsil's sp_integration at ff_hot). Newton failed even from the converged values of every named net, and converged from a nodeset of every node. The nodes that decide it are the HBTs' thermal nodes: with the named nets and the thermal nodes set, whether at their converged rise or at 0 or 5 K, Newton converged at ss_hot, and without the thermal nodes it did not. During the failing Newton iteration ngspice reports that the HBT's temperature limiting function received NaN. benches/fixture.spice now sets the pins and test points, the bias block's named nets and the eleven thermal nodes at the enabled point at tt, rounded. The same reruns, four of each of 60 decks (the 50 above, lna_core's sp_hg and tran at the five corners), converged by Newton in 229 of 240 runs. The other 11 are the decks of supply_feed_rsil, where the fault leaves the bias block's inner nets and the reference transistor unnamed; they converged by gmin stepping in those runs and in eight more of each corner. The model bench's stage decks, which started from zero, had converged by gmin stepping (true gmin stepping in 3 of their 95 operating points in the run here). They now take the same nodeset with the amplifier's instance name taken off; the IREF guess alone had stopped the stage deck of Q1's output impedance at ff_cold (see VCC and VDDL ramping together), but with the bias nets and thermal nodes, op-only copies of eight stage decks (both stages in both modes, the two impedance decks and two of the four tone decks) at the five corners converged by Newton in all 160 of four reruns each. After the change, ``signoff sim`` of the RC configuration's sp_tolerance at ss_hot gave the figures of the run here (gain 14.871 dB), and so did the model bench at ss_hot with the fixture's nodeset alone (the model's 1.1107 dB error of ip1db_hg) and at ff_cold with the stage decks' nodeset too (1.349 dB, and the same gain, noise figure and intercepts to the digits printed). In those runs every operating point of the whole amplifier, and at ff_cold every one of the stage decks, came from Newton.
+The clean-clone run of the design above passed here, but on CI's host the RC configuration's sp_tolerance found no operating point at ss_hot: gmin stepping, source stepping and the transient fallback all failed there. From the nodeset of IREF, VB1, VB2 and X, Newton had failed in nearly every RF deck, and each operating point came from dynamic or true gmin stepping, which rounding on another host can tip. Op-only copies of 50 RF decks of the run here (the five corners of the RC configuration's three benches and of sp_hg, sp_lg, sp_integration and noise_hg, five samples of sp_hg, and the decks of the planted faults supply_feed_rsil and base_feed_thin), each rerun six times with the temperature moved by 0 to 0.0005 C, converged by Newton in 33 of 300 runs, by gmin stepping in 265, and not at all in 2 (sp_tolerance at ss_hot and supply_feed_rsil's sp_integration at ff_hot). Newton failed even from the converged values of every named net, and converged from a nodeset of every node. The nodes that decide it are the HBTs' thermal nodes: with the named nets and the thermal nodes set, whether at their converged rise or at 0 or 5 K, Newton converged at ss_hot, and without the thermal nodes it did not. During the failing Newton iteration ngspice reports that the HBT's temperature limiting function received NaN. benches/fixture.spice now sets the pins and test points, the bias block's named nets and the eleven thermal nodes at the enabled point at tt, rounded. The same reruns, four of each of 60 decks (the 50 above, lna_core's sp_hg and tran at the five corners), converged by Newton in 229 of 240 runs. The other 11 are the decks of supply_feed_rsil, where the fault leaves the bias block's inner nets and the reference transistor unnamed; they converged by gmin stepping in those runs and in eight more of each corner. The model bench's stage decks, which started from zero, had converged by gmin stepping (true gmin stepping in 3 of their 95 operating points in the run here). They now take the same nodeset with the amplifier's instance name taken off; the IREF guess alone had stopped the stage deck of Q1's output impedance at ff_cold (see VCC and VDDL ramping together), but with the bias nets and thermal nodes, op-only copies of eight stage decks (both stages in both modes, the two impedance decks and two of the four tone decks) at the five corners converged by Newton in all 160 of four reruns each. After the change, ``signoff sim`` of the RC configuration's sp_tolerance at ss_hot gave the figures of the run here (gain 14.871 dB), and so did the model bench at ss_hot with the fixture's nodeset alone (the model's 1.1107 dB error of ip1db_hg) and at ff_cold with the stage decks' nodeset too (1.349 dB, and the same gain, noise figure and intercepts to the digits printed). In those runs every operating point of the whole amplifier, and at ff_cold every one of the stage decks, came from Newton. The clean-clone run with both nodesets exited 0 in 1132 s, against 1622 s before. In it every operating point of the RF and model benches of the three configurations converged by Newton, except under two planted faults, where gmin stepping found them and none needed the transient fallback. Under supply_feed_rsil, whose bias nets are unnamed, sp_integration took true gmin stepping in all 18 operating points at ss_hot. Copies of that deck with each S-parameter sweep replaced by an operating point ran 18 times at ss_hot: true gmin stepping was needed in 153 of their 324 operating points and failed in none. At ff_hot, in 6 runs, it was needed in none. With the former four-net nodeset, the same copies at ff_hot needed it in 106 of 108 operating points, and in one run of the six it failed in 8 of them and the transient fallback found no operating point. Under reference_chain_tap, the stack runs at 1.6 mA, far from the nodeset, and its model bench took true gmin stepping in 8 operating points. Op-only copies of its ten stage decks, eight runs each, needed true gmin stepping in 21 of 80 at ff_hot and 6 of 80 at ss_hot, against 13 and 7 of 80 without the stage decks' nodeset. The transient fallback came in 1 of 80 at ss_hot either way, so the nodeset leaves that fault's margin where it was.
 
 Low gain above 8 dB at the low end of VDDL
 ------------------------------------------
