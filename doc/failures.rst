@@ -264,7 +264,7 @@ The first trial drove ddelay from off2 instead of d, so that the dump would foll
 
 dc_supply_ramp gives 1.263 to 1.388 V (Q1 at ff_hot with a 100 ns ramp, while VB2 is up and the stack has not started), dc_vcc_ramp 1.207 to 1.315 V, dc.vce_max_v 1.454 V (ff_hot), and dc.t_on_ns rose from 48 to 76 ns to 72 to 126 ns (single-bench runs of dc, dc_iref_loss, dc_vcc_ramp and dc_supply_ramp at the five corners, and the same figures in the clean-clone run). The mirror now starts up to 126 ns after EN, so the dc benches' 2 ns breakpoint grids span 200 ns. Copies of the bench at the five corners on the drawn core gave 1.19 to 1.46 V, and the stack reached its current in every one: ramps of 200 ns to 3 us, IREF from a host mirror on a 2.6 V rail of its own, VDDL 300 ns after VCC and VCC 300 ns after VDDL followed by VCC falling to 0 V for 1 us and returning with EN high, and VCC at 2.4 and 2.6 V with VDDL at 1.08 and 1.32 V. The highest, 1.460 V, is Q1 at ss_hot with VCC at 2.6 V and VDDL at 1.08 V, the same state that sets dc.vce_max_v.
 
-From zero, Newton still failed on the final core at some corners, and ngspice's transient fallback then gave operating points that moved the low gain at ff_cold by 0.0009 dB. With a slower supply ramp in the fallback (optran) it gave 5.99 dB and -25.9 dB there, so the fallback is not trusted. A nodeset of the enable logic's nets (d, dslow, on2, off2 and sg at their enabled levels, in the benches' supplies) made every RF bench at the five corners, sp_hg with 30 samples at tt and the RC configuration's three benches converge by gmin stepping in single-bench runs, and the low gain at ff_cold came within 0.0001 dB of the landed core's. Three clean-clone runs then failed in turn. In the first, the nodeset's high levels were written as {vdd}, and in a deck without those nets ngspice stopped on a syntax error instead of ignoring them, which stopped the model bench, whose stage decks place the core without the amplifier's top cell. In the second, with plain numbers, sp_integration under the planted fault supply_feed_rsil found no operating point at ss_hot, because under a planted layout fault the extraction gives the bias block's inner nets no names and the nodeset did not apply. The nodeset was moved to IREF, VB1, VB2 and X, nets that keep their names in every netlist, at the enabled bias point at tt, rounded (1.7, 0.9, 2.1 and 1.2 V). Rerun with it, the 90 RF decks of the second run (the five corners, the 30 samples, the RC configuration, and the planted faults supply_feed_rsil and base_feed_thin) all converged without the transient fallback. In the third run the model bench stopped at ff_cold, where the stage deck of Q1's output impedance took the guess for IREF and failed source stepping. The nodeset therefore lives in benches/fixture.spice, which only the whole-amplifier decks include, and the stage decks start from zero as before. Without IREF the guess is not enough: five of the 30 samples of sp_hg in the third run found no operating point when rerun with VB1, VB2 and X alone.
+From zero, Newton still failed on the final core at some corners, and ngspice's transient fallback then gave operating points that moved the low gain at ff_cold by 0.0009 dB. With a slower supply ramp in the fallback (optran) it gave 5.99 dB and -25.9 dB there, so the fallback is not trusted. A nodeset of the enable logic's nets (d, dslow, on2, off2 and sg at their enabled levels, in the benches' supplies) made every RF bench at the five corners, sp_hg with 30 samples at tt and the RC configuration's three benches converge by gmin stepping in single-bench runs, and the low gain at ff_cold came within 0.0001 dB of the landed core's. Three clean-clone runs then failed in turn. In the first, the nodeset's high levels were written as {vdd}, and in a deck without those nets ngspice stopped on a syntax error instead of ignoring them, which stopped the model bench, whose stage decks place the core without the amplifier's top cell. In the second, with plain numbers, sp_integration under the planted fault supply_feed_rsil found no operating point at ss_hot, because under a planted layout fault the extraction gives the bias block's inner nets no names and the nodeset did not apply. The nodeset was moved to IREF, VB1, VB2 and X, nets that keep their names in every netlist, at the enabled bias point at tt, rounded (1.7, 0.9, 2.1 and 1.2 V). Rerun with it, the 90 RF decks of the second run (the five corners, the 30 samples, the RC configuration, and the planted faults supply_feed_rsil and base_feed_thin) all converged without the transient fallback. In the third run the model bench stopped at ff_cold, where the stage deck of Q1's output impedance took the guess for IREF and failed source stepping. The nodeset was therefore moved to benches/fixture.spice, which only the whole-amplifier decks include, and the stage decks were left to start from zero (see the next entry for the nodeset that both now take). Without IREF the guess is not enough: five of the 30 samples of sp_hg in the third run found no operating point when rerun with VB1, VB2 and X alone.
 
 Operating point left to gmin stepping
 -------------------------------------
