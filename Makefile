@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/lna.toml
 BENCHES = dc dc_iref_loss dc_vcc_ramp dc_supply_ramp sp_hg sp_lg noise_hg sp_integration tran model
 
-.PHONY: deps test typical figures sweep signoff clean layout layout-figure datasheet
+.PHONY: deps test typical figures sweep signoff clean layout layout-figure layout-rules datasheet
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -76,6 +76,11 @@ export KLAYOUT_PATH
 layout:
 	tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
 	TMPDIR="$$tmp" klayout -zz -r layout/lna_core.py
+
+# two of the kit's rules that its deck, as the sign-off runs it, does not report on this core
+# (TM2.bR, LU.b); fails on any hit
+layout-rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/lna_core.gds
 
 # picture of the drawn core for the datasheet
 layout-figure: layout

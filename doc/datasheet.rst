@@ -407,7 +407,7 @@ No block stopped working and no row was missed at the crossings (``make crossing
 Layout
 ------
 
-The core is drawn by ``layout/lna_core.py``, a klayout.db script that ``make layout`` runs into ``build/gds/lna_core.gds``. IHP's PCells are placed at explicit coordinates and wired by explicit boxes and via arrays. The core measures 492 by 248.8 um, an area of 122,410 um2 (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml --only drc,lvs``). It passes the kit's DRC and an LVS match. Density fill is not drawn, and antenna rules are not run.
+The core is drawn by ``layout/lna_core.py``, a klayout.db script that ``make layout`` runs into ``build/gds/lna_core.gds``. IHP's PCells are placed at explicit coordinates and wired by explicit boxes and via arrays. The core measures 492 by 248.8 um, an area of 122,410 um2 (``lna_core.area_um2`` of ``signoff run signoff/lna_core.toml --only drc,lvs``). It passes the kit's DRC and an LVS match. Two of the kit's rules are also checked by ``make layout-rules`` (``layout/rules.py``), because the kit's deck, as the sign-off runs it, does not report them on a drawing of this core that breaks them: TM2.bR (5 um of space beside a TopMetal2 line wider than 5 um over a run of more than 50 um, the slits inside one sheet included) and LU.b (a substrate tie within 20 um of every part of an n+ active). ``.ci/run`` fails on any hit. TopMetal2 sheets whose bars run more than 50 um keep their bars 5 um apart, the e1l band stops 5 um under the c1 band, and the gain step's switch has a tie row of its own under it. Density fill is not drawn, and antenna rules are not run.
 
 The RF devices sit along the bottom edge, grouped by the coil that each pin serves: CB1's two plates on the bottom row at the left edge with the gain step above them, Q1 with the e1l pin at its right, CE1's two plates side by side right of e1l, then T2's group, with CXg on the bottom row and CXv above it at the x pin, Q2 beside CXg and CB2 above Q2, and then the output group, with CDC at the c2 pin and the supply bypass above it. The VB2 diodes sit right above Q2, between Q2 and CB2 under the ret_x strap. The bias block fills the region above the RF devices from x = 60 um, with the mirror reference and its emitter chain at its lower-left corner. The damped bypass of X sits at the upper right, above the supply bypass, and the supply feed xrfeed stands upright at the right edge, between the vccin pin and the supply sheet.
 
@@ -512,7 +512,7 @@ Q1's two halves sit side by side in one orientation, as do Q2's. The reference H
 RF straps
 ~~~~~~~~~
 
-Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin. Q1's sheet meets a TopMetal2 pad of its full width at the bottom edge, with the e1 pin under the middle of the pair. The collector bars go up to TopMetal2 above the pair, and Q1's continues on a TopMetal2 band 24 um wide over CE1 to the c1 pin. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 on a TopMetal1 riser that rises 42 um from the pin's stack. CB1's and CE1's plates are turned so that their MINUS feeds point down to the bottom edge. The b1c pin, and the e1l pin with RE1 under it, reach the top plates on a TopMetal2 band over the plates. The b2c pin reaches CB2 through the base stopper xrstop (rppd, w = 33 um, l = 0.5 um), which lies across the top of CB2 at the end of a TopMetal2 line 7 um wide that runs up between the CX column and CB2. Both of its heads are stacked to TopMetal2 over their full width, the plate-side head (net b2cc) drops onto CB2's plate and takes Q2's base feed xrb2, and the b2c strap counts that drop in series with the line from the pin.
+Every strap that carries RF current is sized for that current. Each transistor pair's base bars are widened on Metal1 with two rows of Via1 along their whole length and joined on a sheet of Metal2 to Metal5 under the pair, which continues on the same four layers to a stack at the pin. The emitter straps go up through every via level to one TopMetal1 sheet over the pair. Q2's sheet runs straight down to the e2 pin. Q1's sheet meets a TopMetal2 pad of its full width at the bottom edge, with the e1 pin under the middle of the pair. The collector bars go up to TopMetal2 above the pair, and Q1's continues on a TopMetal2 band 24 um wide over CE1 to the c1 pin. Capacitor plates are reached through TopVia2 arrays over the whole plate. The gain step's coupling capacitor meets b1 on a TopMetal1 riser that rises 42 um from the pin's stack. CB1's and CE1's plates are turned so that their MINUS feeds point down to the bottom edge. The b1c pin, and the e1l pin with RE1 under it, reach the top plates on a TopMetal2 band over the plates (the e1l band 11.5 um tall, 5 um under the c1 band). The b2c pin reaches CB2 through the base stopper xrstop (rppd, w = 33 um, l = 0.5 um), which lies across the top of CB2 at the end of a TopMetal2 line 7 um wide that runs up between the CX column and CB2. Both of its heads are stacked to TopMetal2 over their full width, the plate-side head (net b2cc) drops onto CB2's plate and takes Q2's base feed xrb2, and the b2c strap counts that drop in series with the line from the pin.
 
 No extraction here gives the resistance or inductance of a strap between a core pin and its device, because the extractor puts each port's node on a device terminal. ``layout/lna_core.py`` therefore enters each strap, as it draws it, into ``lna/straps.py``: the resistance from the kit's sheet and via values at typical (SG13G2 Process Specification, sections 2.13 and 2.14), and the inductance as Grover's partial inductance of each bar, less the mutual term of an antiparallel partner (the e1 and e1l straps). ``make layout`` writes them to ``design/straps.spice``, which ``design/lna.spice`` places between the extracted core and the coils, and to the table below. ``.ci/run`` fails when either committed file differs from what ``make layout`` writes.
 
@@ -525,7 +525,7 @@ The 4.5 mA emitter path, from Q1's emitters through the e1 and e1l straps to RE1
 Ground and returns
 ~~~~~~~~~~~~~~~~~~
 
-The core's ground is vss. A strip of Metal1 to Metal3 with a substrate tie row runs along the whole bottom edge under the pins, and it leaves the core at eight vss pins, one at each end of the edge and the others in the gaps between the coil groups, each stacked up to TopMetal2. A ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under CB1, CE1, the CX column, CB2 and the supply bypass and meets the strip. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Three risers of Metal2 and Metal3 join the plane to the bias block's ground rail. Every capacitor's guard ring, every substrate tie, the rppd bulks, RE1's foot, the gain step's switch and the bias block return to vss.
+The core's ground is vss. A strip of Metal1 to Metal3 with a substrate tie row runs along the whole bottom edge under the pins, and it leaves the core at eight vss pins, one at each end of the edge and the others in the gaps between the coil groups, each stacked up to TopMetal2. A ground plane of Metal2, in bars of at most 26 um with 3 um slits as the kit's slit rules ask, lies under CB1, CE1, the CX column, CB2 and the supply bypass and meets the strip. It stops short of CDC, the gain step and the two transistor pairs, whose nodes on those layers are not ground, and of RE1's top contact. Three risers of Metal2 and Metal3 join the plane to the bias block's ground rail. Every capacitor's guard ring, every substrate tie (the gain step's switch has a row of its own, 8.4 um wide, on its source drop), the rppd bulks, RE1's foot, the gain step's switch and the bias block return to vss.
 
 The bypass returns are nets of their own and touch no vss metal. Each runs on TopMetal1 over Metal5 (and Metal4 where it is free) to a TopMetal2 pin on the bottom edge, crossing over the bottom strip and the plane:
 

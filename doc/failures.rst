@@ -177,7 +177,7 @@ To keep CI within its CPU budget the dc benches' largest step was raised from 1 
 TopMetal2 sheets too wide for the slit rules
 --------------------------------------------
 
-The first redraw covered the two CX plates, CB2's plate and the supply bypass with single TopMetal2 sheets 36 to 89 um tall, and the kit's DRC refused them (Slt.c.TM2: no metal wider than 30 um without a slit). Its via arrays also sat off the 5 nm grid and overlapped where a stack met a strip that had its own array. Every sheet wider than 30 um is now drawn as bars of at most 26 um with 3 um slits, joined at both ends, via arrays are placed on the grid, and a strip's own vias stop where the bottom strip's begin.
+The first redraw covered the two CX plates, CB2's plate and the supply bypass with single TopMetal2 sheets 36 to 89 um tall, and the kit's DRC refused them (Slt.c.TM2: no metal wider than 30 um without a slit). Its via arrays also sat off the 5 nm grid and overlapped where a stack met a strip that had its own array. Every sheet wider than 30 um is now drawn as bars of at most 26 um with 3 um slits (5 um between TopMetal2 bars longer than 50 um, see "Rules the kit's deck did not report"), joined at both ends, via arrays are placed on the grid, and a strip's own vias stop where the bottom strip's begin.
 
 Breakpoints where IREF returns
 ------------------------------
@@ -275,3 +275,8 @@ Low gain above 8 dB at the low end of VDDL
 ------------------------------------------
 
 The gain step's switch is driven at VDDL, and the corners pair fast transistors with VDDL 1.32 V and slow ones with 1.08 V, so no run had fast or typical transistors with the gate at 1.08 V. With VDDL at 1.08 V the 32 um switch's on-resistance rose from 18 to 24 ohm (tt, 1.32 and 1.08 V) and the low gain reached 8.01 dB at tt, 8.55 dB at ff_hot and 8.60 dB at ff_cold on the extracted core (row gain_lg_vddl, sp_lg at VDDL 1.08 and 1.32 V). The switch is now 44 um wide, 13 to 17 ohm over VDDL at tt, so the step is larger and VDDL moves it less (0.8 to 1.2 dB instead of 0.9 to 1.4 dB). gain_lg_vddl spans 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V). Nine widths and shunt lengths were run on copies of the extracted netlist first: 48 um put the window's edges 0.83 and 1.0 dB away, but cost 0.29 dB of high gain at ss_hot and left gain_hg_integration 0.11 dB above its limit, and 64 um cost 0.7 to 0.8 dB, which would take gain_hg_integration under 14 dB. A 40 um switch with a shorter shunt only shifted the window, with the same spread over VDDL. One trial, 44 um with a 0.9 um shunt, stopped in sp_lg at ss_cold with VDDL at 1.32 V on a failed operating point (transient fallback, time step too small); the chosen 1 um shunt gave an operating point at every corner and VDDL in the clean-clone run. With 44 um the high gain at ss_hot is 15.26 dB (0.21 dB less), the noise figure 4.30 dB, gain_hg_integration 14.23 dB, and ip1db_lg_agreement falls to 0.39 to 0.80 dB (signoff sim signoff/lna.toml with sp_hg, sp_lg, noise_hg, sp_integration, tran and model at the five corners).
+
+Rules the kit's deck did not report
+-----------------------------------
+
+The kit's deck, as ``signoff run signoff/lna_core.toml`` runs it, passed the core, and so did the kit's deck run on its own in deep, flat and tiling modes. Read as the rules' text in that deck states them, the drawing broke two of them. TM2.bR (5 um of space beside a TopMetal2 line wider than 5 um, over a run of more than 50 um) was broken four times: by the 3 um slits between the supply bypass sheet's bars, 18 to 20 um wide and 82 to 88 um long, and by the e1l band, which ran 92 um at 3 um under the c1 band. LU.b (a substrate tie within 20 um of any part of an n+ active) was broken by the far corner of the gain step's switch, 20.55 um from CB1's guard rings. The supply sheet's bars are now 5 um apart, as is every TopMetal2 sheet whose bars run more than 50 um, the e1l band ends 5 um under the c1 band (11.5 um tall instead of 13.5 um, which raises the e1l strap from 4.95 to 5.23 pH), and a tie row 8.4 um wide lies under the switch on its source drop. ``make layout-rules`` checks both rules on the drawing and ``.ci/run`` fails on any hit; on the drawing before this fix it gave the four and the one hits above.

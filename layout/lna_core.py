@@ -162,7 +162,11 @@ def rfcap(x, y, size=30, feed=20, mirror=False, turned=False):
 
 def sheet(name, x1, y1, x2, y2, widest=26, slit=3, ends=6):
     """A metal sheet taller than the kit allows without slits: horizontal bars of at most
-    widest um with slits between them, joined by bars at both ends. Returns the bars."""
+    widest um with slits between them, joined by bars at both ends. Returns the bars.
+    TopMetal2 bars longer than 50 um keep 5 um apart, as TM2.bR asks beside a line wider than
+    5 um over such a run."""
+    if name == "topmetal2" and x2 - x1 > 50:
+        slit = max(slit, 5)
     count = max(1, -int(-(y2 - y1 + slit) // (widest + slit)))
     height = (y2 - y1 - (count - 1) * slit) / count
     bars = []
@@ -436,9 +440,10 @@ def draw_input():
     box("topmetal1", pin[0], 0, pin[1], 9.0)
 
     # CE1: two plates turned so that each MINUS feed points down onto a ret_e1 pad of its
-    # own; e1l reaches the top plates on a TopMetal2 band over their lower part
+    # own; e1l reaches the top plates on a TopMetal2 band over their lower part, which stops
+    # 5 um under the c1 band, as TM2.bR asks of a wide pair over 50 um
     plates = [rfcap(177.5, 3, turned=True), rfcap(221.7, 3, turned=True)]
-    band = (pin[0], 9.5, plates[1].plate[2], 23)
+    band = (pin[0], 9.5, plates[1].plate[2], 21)
     box("topmetal2", *band)
     e1l_cuts = topvias(pin[0], 0, pin[1], 9.0)
     pad = (pin[0], 0, plates[0].minus[0] - 2.1, band[3])
@@ -489,6 +494,9 @@ def draw_gain_step():
     box("metal1", stripes[0], 18.8, stripes[16] + 0.16, 19.2)
     box("metal1", 244, 9, 246, 19.2)
     vias("via1", 244, 9, 246, 11)
+    # a substrate tie row as wide as the switch, on its source drop: without it the switch's
+    # far corner is 20.55 um from the nearest tie (CB1's guard ring), and LU.b allows 20 um
+    ptap(241, 15, 8.4)
     box("gatpoly", 241.34, top + 0.1, 250.5, top + 0.5)
     box("cont", 250.27, top + 0.27, 250.43, top + 0.43)
     box("metal1", 250.2, top + 0.22, 252.48, top + 0.48)

@@ -68,7 +68,7 @@ Three rows hold the stage model to the transistors at every corner, each at most
 
 The planted faults x_divider_to_vcc (caught by vce), supply_feed_rsil (mu_hg_integration), emitter_stack_missing (the drawn core's LVS) and base_feed_thin (nf_hg_rc) are caught. reference_chain_tap (the reference chain tapped after its first unit, about 1.6 mA of stack current) is no longer caught by ip1db_hg on the retuned core: the model gives -16.0 to -20.0 dBm, inside the -22 dBm limit, while the high gain falls to 12.4 dB at ss_hot. It stays in as a listed miss in `signoff/pending`. The cases Q5, Q7 and V1 to V3 of the design review (overdrive at the transistors' terminals, the model's knee, the disabled current with X held, the clamp for IREF loss and the input rating) are not built yet and stand in `signoff/pending` under keys of their own.
 
-The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 15.26 dB at ss_hot) give SIGNOFF PASS. The core measures 492 by 248.8 um, 122,410 um² (`lna_core.area_um2` of that run).
+The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 15.26 dB at ss_hot) give SIGNOFF PASS. The core measures 492 by 248.8 um, 122,410 um² (`lna_core.area_um2` of that run). The kit's deck, as the sign-off runs it, does not report two of the kit's rules on a drawing of this core that breaks them, TM2.bR (5 um beside a TopMetal2 line wider than 5 um over a run of more than 50 um) and LU.b (a substrate tie within 20 um of every part of an n+ active); `make layout-rules` checks both on the drawing, and `.ci/run` fails on any hit.
 
 That clean-clone run of `.ci/run` took 1132 s of wall time and 6861 s of user CPU time (114.4 CPU-minutes) on 8 cores: 984 s for `signoff/lna.toml` (424 s for its rows, 560 s for its planted faults), 26 s for `signoff/lna_core.toml` and 101 s for `signoff/lna_rc.toml`, inside the aim of 30 minutes and 160 CPU-minutes. `.ci/run` prints both figures at its end. The benches without a noise analysis solve with KLU, the dc benches take steps of up to 10 ns with breakpoint grids after IREF returns and after EN rises, the supply-ramp benches take steps of 0.5 ns over 1.2 us and 1 us, and the model bench runs four decks at once with staircases in 3 dB steps.
 
@@ -97,11 +97,12 @@ Other targets:
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI, and their table |
 | `make sweep` | the power sweep of the extracted amplifier at tt in both modes against the stage model of the same run, outside CI: the datasheet's table and plot |
 | `make two-tone` | two tones into the extracted amplifier at tt in high gain beside the model of the same run, outside CI: the datasheet's figure of the whole amplifier's IIP3 |
+| `make layout-rules` | checks `build/gds/lna_core.gds` against the kit's rules TM2.bR and LU.b with `layout/rules.py`, and fails on any hit |
 | `make figures`, `make layout-figure` | the datasheet plots from a typical run, and the picture of the layout |
 | `make floorplan` | the picture of the core with each coil's outline beside its pins and the leads between them, and the leads' values in `design/leads.spice` and `doc/lead_table.rst`; it fails when another pin lies between one coil's pins, two coil outlines overlap or a lead cannot be placed |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which calls `make test`, `make layout` and `make floorplan`, fails when the committed strap or lead files differ from what those targets write, then runs `signoff run` on each configuration in `signoff/`, and prints each configuration's wall time, `signoff/pending`, the whole wall time and the CPU time of every command it ran.
+CI runs `.ci/run`, which calls `make test`, `make layout`, `make layout-rules` and `make floorplan`, fails when the committed strap or lead files differ from what those targets write, then runs `signoff run` on each configuration in `signoff/`, and prints each configuration's wall time, `signoff/pending`, the whole wall time and the CPU time of every command it ran.
 
 ## Layout of the project
 
@@ -111,6 +112,6 @@ CI runs `.ci/run`, which calls `make test`, `make layout` and `make floorplan`, 
 | benches/ | ngspice testbenches; `supplies.spice` holds the supplies and logic drive, `fixture.spice` adds the amplifier and the mixer load for the RF benches; `sweep.toml`, `figures.toml` and `crossings.toml` add runs outside CI |
 | lna/ | measurement code (raw reader, S-parameters and mu, noise figure, tone gain, compression staircase, dc figures), the stage model (`model.py`) and its stage benches (`stages.py`), the power sweep comparison, the result tables, the plot generator and the RF strap estimates (`straps.py`) |
 | tests/ | pytest tests with known answers; tests/cases/ holds their decks, tests/faults/ the planted faults |
-| layout/ | the klayout.db script that draws lna_core, the picture writer, and the floorplan check that also writes the coils' leads |
+| layout/ | the klayout.db script that draws lna_core, the check of two kit rules that the sign-off's deck does not report here, the picture writer, and the floorplan check that also writes the coils' leads |
 | signoff/ | lna.toml (the amplifier, kind models), lna_core.toml (the drawn core, kind analog), lna_rc.toml (the RF rows on an RC extraction of the core, kind models), the copies of the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and figures |
