@@ -120,7 +120,7 @@ Operating conditions and limits of use
    * - ground connection
      - 0 to 20 pH between the IP's ground and the system ground
 
-VCC may ramp up with VDDL, EN and IREF already present: the bench dc_vcc_ramp ramps VCC from 0 V in 100 ns and in 150 ns with the others present from the start and no supply lead, and the highest HBT collector-emitter voltage is 1.207 to 1.315 V at the five corners (row vce_vcc_ramp). VCC and VDDL may also ramp together: the bench dc_supply_ramp ramps both from 0 V in 100 ns and in 150 ns, with EN and LOWGAIN from sg13g2_buf_1 buffers on VDDL (EN's input high), IREF drawn from VCC with 0.15 V of headroom and no supply lead, and the highest HBT collector-emitter voltage is 1.263 to 1.388 V at the five corners (row vce_supply_ramp). VDDL may sit anywhere in its range at any corner: the row gain_lg_vddl holds the low gain to 4 to 8 dB with VDDL at 1.08 and 1.32 V at every corner, and it spans 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V).
+VCC may ramp up with VDDL, EN and IREF already present: the bench dc_vcc_ramp ramps VCC from 0 V in 100 ns and in 150 ns with the others present from the start and no supply lead, and the highest HBT collector-emitter voltage is 1.207 to 1.315 V at the five corners (row vce_vcc_ramp). VCC and VDDL may also ramp together: the bench dc_supply_ramp ramps both from 0 V in 100 ns and in 150 ns, with EN and LOWGAIN from sg13g2_buf_1 buffers on VDDL (EN's input high), IREF drawn from VCC with 0.15 V of headroom and no supply lead, and the highest HBT collector-emitter voltage is 1.263 to 1.388 V at the five corners (row vce_supply_ramp). VDDL may sit anywhere in its range at any corner: the row gain_lg_vddl holds the low gain to 4 to 8 dB with VDDL at 1.08 and 1.32 V at every corner, and it spans 5.08 dB (ss_hot, 1.32 V) to 7.27 dB (ff_cold, 1.08 V).
 
 IREF must not be removed while EN is high. When it is lost for 300 ns with EN high (bench dc_iref_loss), the large beta helper settles near its open-base breakdown, 1.63 to 1.82 V on the extracted core, above the 1.5 V limit. That case is open.
 
@@ -133,18 +133,18 @@ Rows of the specification at each corner (the last column says whether a figure 
 
 .. include:: results_corners.rst
 
-The worst cases on the extracted core, with their margins, are: high gain 15.26 dB at ss_hot (1.26 dB), noise figure 4.30 dB at ss_hot (0.70 dB), S11 -13.22 dB at ss_hot (5.22 dB), mu 1.0381 in both modes at ff_hot, low gain 6.14 to 6.49 dB at the corners' own VDDL and 5.14 to 7.33 dB with VDDL at either end of its range (0.67 dB to the 8 dB limit at ff_cold), and Vce 1.454 V at ff_hot (46 mV). mu is least at 1 GHz at every corner, where the DC block and T1's grounded primary make both ports nearly lossless. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.78 dB and the highest Vce 1.385 V. The stretch noise figure of 3.5 dB at typical is met with 3.47 dB.
+The worst cases on the extracted core, with their margins, are: high gain 15.23 dB at ss_hot (1.23 dB), noise figure 4.29 dB at ss_hot (0.71 dB), S11 -13.05 dB at ff_cold (5.05 dB), mu 1.0381 in both modes at ff_hot, low gain 6.08 to 6.43 dB at the corners' own VDDL and 5.08 to 7.27 dB with VDDL at either end of its range (0.73 dB to the 8 dB limit at ff_cold), and Vce 1.454 V at ff_hot (46 mV). mu is least at 1 GHz at every corner, where the DC block and T1's grounded primary make both ports nearly lossless. Under mismatch (30 fixed-seed samples at tt) the high-gain S21 is at least 16.75 dB and the highest Vce 1.385 V. The stretch noise figure of 3.5 dB at typical is met with 3.47 dB.
 
-High gain spreads from 15.3 dB (ss_hot) to 18.8 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window, stability and the integration cases allow. The model's input 1 dB compression point is least at ff_cold in high gain, -15.60 dBm (6.40 dB inside the -22 dBm limit), and at ss_cold in low gain, -4.23 dBm (11.77 dB inside -16 dBm), and it lies above the transistors' own points at every corner (see Agreement with the transistors). The model's gain lies 0.31 to 0.81 dB from the transistors' small-signal gain (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -6.02 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after the first of its nine units and so cuts the stack current to about 1.6 mA, is no longer caught by ip1db_hg: the model's point stays at -16.0 to -20.0 dBm and the transistors' staircase gives -18.5 to -22.1 dBm, from the same unsettled 7-period steps as below. It stands in ``signoff/pending`` as a listed miss.
+High gain spreads from 15.2 dB (ss_hot) to 18.7 dB (ff_cold), wider than the 16 to 18 dB aimed for. The spread comes from the transistors' corners (fT and current gain at the constant stack current), and the coils were tuned on the extracted core to put the least gain at ss_hot as high as the match, the noise figure, the low-gain window, stability and the integration cases allow. The model's input 1 dB compression point is least at ff_cold in high gain, -15.52 dBm (6.48 dB inside the -22 dBm limit), and at ss_cold in low gain, -4.17 dBm (11.83 dB inside -16 dBm), and it lies above the transistors' own points at every corner (see Agreement with the transistors). The model's gain lies 0.31 to 0.81 dB from the transistors' small-signal gain (model_gain, limit 1 dB). The stretch row iip3 is met at every corner, least at ff_cold with -5.94 dBm. The planted fault reference_chain_tap, which taps the reference chain to ground after the first of its nine units and so cuts the stack current to about 1.6 mA, is no longer caught by ip1db_hg: the model's point stays at -16.0 to -20.0 dBm and the transistors' staircase gives -18.5 to -22.0 dBm, from the same unsettled 7-period steps as below. It stands in ``signoff/pending`` as a listed miss.
 
 RC extraction
 ~~~~~~~~~~~~~
 
-``signoff/lna_rc.toml`` runs sp_hg and noise_hg on the same GDS extracted with wire resistance as well as capacitance, at the five corners, with rows of the project's own: gain_hg_rc at least 14 dB, nf_hg_rc at most 5 dB, s11_hg_rc at most -8 dB and mu_hg_rc at least 1. Its bench sp_tolerance repeats sp_hg with every coil's Q at 10.8 instead of 12 and every strap at 1.3 times its computed inductance, for gain_hg_tolerance (at least 14 dB) and mu_hg_tolerance (at least 1). The RC extraction sees the resistance of the ground, supply and inner nets, but not the straps between the pins and their devices, which come from ``design/straps.spice`` in both configurations. All six rows are met at every corner in the same clean-clone run (least gain 14.98 dB at ss_hot, most NF 4.53 dB at ss_hot, worst S11 -11.52 dB at ff_cold, least mu 1.042 at ff_hot), and the planted fault base_feed_thin (Q1's base feed drawn as one 0.24 um Metal2 bar, 4.6 ohm in the strap table of the patched drawing) is caught by nf_hg_rc.
+``signoff/lna_rc.toml`` runs sp_hg and noise_hg on the same GDS extracted with wire resistance as well as capacitance, at the five corners, with rows of the project's own: gain_hg_rc at least 14 dB, nf_hg_rc at most 5 dB, s11_hg_rc at most -8 dB and mu_hg_rc at least 1. Its bench sp_tolerance repeats sp_hg with every coil's Q at 10.8 instead of 12 and every strap at 1.3 times its computed inductance, for gain_hg_tolerance (at least 14 dB) and mu_hg_tolerance (at least 1). The RC extraction sees the resistance of the ground, supply and inner nets, but not the straps between the pins and their devices, which come from ``design/straps.spice`` in both configurations. All six rows are met at every corner in the same clean-clone run (least gain 14.94 dB at ss_hot, most NF 4.53 dB at ss_hot, worst S11 -11.29 dB at ff_cold, least mu 1.042 at ff_hot), and the planted fault base_feed_thin (Q1's base feed drawn as one 0.24 um Metal2 bar, 4.6 ohm in the strap table of the patched drawing) is caught by nf_hg_rc.
 
 .. include:: results_rc.rst
 
-On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.42 to -0.27 dB and adds 0.20 to 0.24 dB of NF. Before the RF benches started Newton from the enabled bias point, ngspice found the RC netlist's operating point at ff_cold only by its transient fallback, and that corner's high gain moved between runs (18.35 and 17.91 dB). In the clean-clone run of this design every operating point converged without the fallback, and the high gain at ff_cold is 18.35 dB.
+On the landed core, before the redraw, the RC extraction lost 1.2 to 1.6 dB of gain at every corner. With the straps sized for RF current it moves the gain by -0.42 to -0.27 dB and adds 0.20 to 0.24 dB of NF. Before the RF benches started Newton from the enabled bias point, ngspice found the RC netlist's operating point at ff_cold only by its transient fallback, and that corner's high gain moved between runs (18.35 and 17.91 dB). In the clean-clone run of this design every operating point converged without the fallback, and the high gain at ff_cold is 18.28 dB.
 
 Bench figures that no row of the specification judges:
 
@@ -198,7 +198,7 @@ Figures of each case at each corner, from the same clean-clone run (``make datas
 
 .. include:: results_integration.rst
 
-Every case keeps mu above 1 at every corner in both modes. The least mu over the cases is 1.0381 (ff_hot, both modes), at 1 GHz as in the nominal case, and the cases move it by less than 0.04: the supply leads raise it at 1 GHz, and the ground connection moves it by less than 0.001. The worst high gain is 14.23 dB at ss_hot in the tolerance case, 0.23 dB above the 14 dB floor and 1.03 dB below the nominal case there, and the 20 pH ground raises the gain by 0.05 to 0.22 dB. The least real part at the VCC pin is 10.9 ohm (ff_hot), near the feed resistor's 9.55 ohm. The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), takes mu_hg_integration to 0.84 at ff_cold in the tolerance case (``signoff sim signoff/lna.toml sp_integration --corner ff_cold`` on the patched drawing), and the fault check of the same clean-clone run catches it.
+Every case keeps mu above 1 at every corner in both modes. The least mu over the cases is 1.0381 (ff_hot, both modes), at 1 GHz as in the nominal case, and the cases move it by less than 0.04: the supply leads raise it at 1 GHz, and the ground connection moves it by less than 0.001. The worst high gain is 14.21 dB at ss_hot in the tolerance case, 0.21 dB above the 14 dB floor and 1.02 dB below the nominal case there, and the 20 pH ground raises the gain by 0.05 to 0.21 dB. The least real part at the VCC pin is 10.9 ohm (ff_hot), near the feed resistor's 9.55 ohm. The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), takes mu_hg_integration to 0.83 at ff_cold, and the fault check of the same clean-clone run catches it.
 
 Stage model
 -----------
@@ -361,7 +361,7 @@ Figures of the model bench at the five corners, from the model bench of the same
      - 4.53
      - 4.67
 
-gain_lg_model (at most 0.24 dB) and ip1db_lg_agreement (0.39 to 0.80 dB) are met at every corner. ip1db_hg_agreement (1.11 to 1.79 dB) is missed at every corner and stands in ``signoff/pending``. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side. The transistors' own points keep wide margins all the same: -16.95 dBm at ff_cold in high gain against the -22 dBm limit, and -4.62 dBm at ss_cold in low gain against -16 dBm. These points come from 7-period steps that have not settled, so a steady tone compresses at a lower input level, and the model's excess over it is larger than ip1db_hg_err_db and ip1db_lg_err_db show.
+gain_lg_model (at most 0.24 dB) and ip1db_lg_agreement (0.38 to 0.79 dB) are met at every corner. ip1db_hg_agreement (1.09 to 1.79 dB) is missed at every corner and stands in ``signoff/pending``. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side. The transistors' own points keep wide margins all the same: -16.87 dBm at ff_cold in high gain against the -22 dBm limit, and -4.55 dBm at ss_cold in low gain against -16 dBm. These points come from 7-period steps that have not settled, so a steady tone compresses at a lower input level, and the model's excess over it is larger than ip1db_hg_err_db and ip1db_lg_err_db show.
 
 model_gain (``model.gain_err_db``) compares G_A1 G_T2 with the amplifier's transducer gain, which two-port theory makes equal for any linear cascade, so it checks the bookkeeping of the stage benches rather than the model. On this core it reads 0.31 to 0.81 dB, so the stage split at c1 no longer closes that bookkeeping, and the cause has not been found (see the design failures). The compression rows are the ones that hold the model to the transistors.
 

@@ -1,5 +1,5 @@
-# checks two of the kit's layout rules on a GDS, where the kit's KLayout deck as the sign-off runs
-# it reports nothing on this core although the drawing broke them (doc/failures.rst, "Rules the
+# checks two of the kit's layout rules on a GDS, which the kit's KLayout deck as the sign-off runs
+# it does not report on a drawing of this core that breaks them (doc/failures.rst, "Rules the
 # kit's deck did not report"); run with python3 layout/rules.py GDS (needs klayout.db).
 # Prints every hit and its count, and exits 1 on any hit or on a file it cannot read.
 #

@@ -58,19 +58,19 @@ Every row of the amplifier is judged on the netlist extracted from the drawn cor
 
 The core's ground is the net vss, and each bypass loop returns to a pin of its own (ret_b1, ret_e1, ret_x, ret_vcc), so that the ground and the returns can carry the impedances of the drawing and of the integrator's connection. ngspice reads a node named gnd as node 0 inside every subcircuit, which is why no block file names a ground gnd. The supply enters the core through a 9.55 ohm feed resistor that damps the supply bypass against the supply lead, and a base stopper of about 6 ohm sits at the cold end of Q2's base winding. The gain step's sg13_lv switch is 44 um wide, so that VDDL, which drives its gate, moves the low gain by only 0.8 to 1.2 dB.
 
-The bench sp_integration runs both modes over the integrator's parasitics: every strap, return strap and lead at 1.3 times with coil Q 10.8; 5, 10 and 20 pH between the core's ground pins and the IP's ground; VCC fed through 0.1, 0.3 and 1 nH; and the impedance at the VCC pin from 0.1 to 1 GHz with both ports terminated. Its rows of the project's own are met at every corner in the same run: mu_hg_integration and mu_lg_integration (least mu over the cases, above 1) at least 1.0381 (ff_hot), gain_hg_integration (S21 at 24.125 GHz in the worst case, at least 14 dB) at least 14.23 dB (ss_hot, tolerance case, 0.23 dB of margin), and vcc_rmin_ohm (at least 0) at least 10.93 ohm (ff_hot). The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), is caught by mu_hg_integration. The datasheet's Integration section gives what the IP needs from its surroundings and the figures of every case.
+The bench sp_integration runs both modes over the integrator's parasitics: every strap, return strap and lead at 1.3 times with coil Q 10.8; 5, 10 and 20 pH between the core's ground pins and the IP's ground; VCC fed through 0.1, 0.3 and 1 nH; and the impedance at the VCC pin from 0.1 to 1 GHz with both ports terminated. Its rows of the project's own are met at every corner in the same run: mu_hg_integration and mu_lg_integration (least mu over the cases, above 1) at least 1.0381 (ff_hot), gain_hg_integration (S21 at 24.125 GHz in the worst case, at least 14 dB) at least 14.21 dB (ss_hot, tolerance case, 0.21 dB of margin), and vcc_rmin_ohm (at least 0) at least 10.93 ohm (ff_hot). The planted fault supply_feed_rsil, which draws the feed resistor in rsil (about 0.44 ohm), is caught by mu_hg_integration. The datasheet's Integration section gives what the IP needs from its surroundings and the figures of every case.
 
-The resistance and inductance of each strap between a pin and its device come from its drawn dimensions (`doc/strap_table.rst`, written by `make layout`), and those of each lead from the floorplan (`doc/lead_table.rst`, written by `make floorplan`). The same benches on an RC extraction of the core (`signoff run signoff/lna_rc.toml`, same run) meet the rows of the project's own at every corner: high gain at least 14.98 dB (ss_hot, limit 14 dB), NF at most 4.53 dB (ss_hot, limit 5 dB), S11 at most -11.51 dB (ff_cold, limit -8 dB) and mu at least 1.042 (ff_hot). With every coil's Q at 10.8 and every strap at 1.3 times its inductance, on the RC extraction, the gain is at least 14.87 dB and mu at least 1.043. The RF benches and the model bench start Newton from the enabled bias point (a .nodeset in `benches/fixture.spice` of the pins, the bias nets and every HBT's thermal node). In this run every operating point of the three configurations' RF and model benches converged by Newton, except under the planted faults reference_chain_tap and supply_feed_rsil, which move the bias point or unname the bias nets and converged by gmin stepping; none came from ngspice's transient fallback. The RC extraction's high gain at ff_cold is 18.35 dB. The planted thin base feed (fault base_feed_thin) is caught by nf_hg_rc.
+The resistance and inductance of each strap between a pin and its device come from its drawn dimensions (`doc/strap_table.rst`, written by `make layout`), and those of each lead from the floorplan (`doc/lead_table.rst`, written by `make floorplan`). The same benches on an RC extraction of the core (`signoff run signoff/lna_rc.toml`, same run) meet the rows of the project's own at every corner: high gain at least 14.94 dB (ss_hot, limit 14 dB), NF at most 4.53 dB (ss_hot, limit 5 dB), S11 at most -11.29 dB (ff_cold, limit -8 dB) and mu at least 1.042 (ff_hot). With every coil's Q at 10.8 and every strap at 1.3 times its inductance, on the RC extraction, the gain is at least 14.84 dB and mu at least 1.043. The RF benches and the model bench start Newton from the enabled bias point (a .nodeset in `benches/fixture.spice` of the pins, the bias nets and every HBT's thermal node). In this run every operating point of the three configurations' RF and model benches converged by Newton, except under the planted faults reference_chain_tap and supply_feed_rsil, which move the bias point or unname the bias nets and converged by gmin stepping; none came from ngspice's transient fallback. The RC extraction's high gain at ff_cold is 18.28 dB. The planted thin base feed (fault base_feed_thin) is caught by nf_hg_rc.
 
-The project adds rows of its own in `signoff/lna.toml` beside the integration rows. vce_vcc_ramp (`dc_vcc_ramp.vce_max_v`, at most 1.5 V) ramps VCC from 0 V in 100 ns and in 150 ns with VDDL, EN and 100 uA of IREF present from the start, and holds the highest HBT collector-emitter voltage to 1.207 to 1.315 V at the five corners. vce_supply_ramp (`dc_supply_ramp.vce_max_v`, at most 1.5 V) ramps VCC and VDDL together from 0 V in 100 ns and in 150 ns, with EN and LOWGAIN from sg13g2_buf_1 buffers on VDDL and IREF drawn from VCC, and holds it to 1.263 to 1.388 V. The buffers are the kit's own cell, from the standard-cell netlist under `PDK_ROOT` that `signoff/lna.toml` includes, so signoff notes that cell as simulated from its SPICE netlist and marks the row's values as schematic ones in `values.csv`; the amplifier in that bench is the extracted core, as in every other bench. gain_lg_vddl (`sp_lg.gain_db`, 4 to 8 dB) runs the low gain with VDDL at 1.08 and 1.32 V at every corner, 5.14 dB (ss_hot, 1.32 V) to 7.33 dB (ff_cold, 1.08 V). vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V), the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high, is missed at every corner (1.63 V at ff_cold, 1.82 V at ff_hot) and stands in `signoff/pending`; the datasheet requires IREF whenever EN is high.
+The project adds rows of its own in `signoff/lna.toml` beside the integration rows. vce_vcc_ramp (`dc_vcc_ramp.vce_max_v`, at most 1.5 V) ramps VCC from 0 V in 100 ns and in 150 ns with VDDL, EN and 100 uA of IREF present from the start, and holds the highest HBT collector-emitter voltage to 1.207 to 1.315 V at the five corners. vce_supply_ramp (`dc_supply_ramp.vce_max_v`, at most 1.5 V) ramps VCC and VDDL together from 0 V in 100 ns and in 150 ns, with EN and LOWGAIN from sg13g2_buf_1 buffers on VDDL and IREF drawn from VCC, and holds it to 1.263 to 1.388 V. The buffers are the kit's own cell, from the standard-cell netlist under `PDK_ROOT` that `signoff/lna.toml` includes, so signoff notes that cell as simulated from its SPICE netlist and marks the row's values as schematic ones in `values.csv`; the amplifier in that bench is the extracted core, as in every other bench. gain_lg_vddl (`sp_lg.gain_db`, 4 to 8 dB) runs the low gain with VDDL at 1.08 and 1.32 V at every corner, 5.08 dB (ss_hot, 1.32 V) to 7.27 dB (ff_cold, 1.08 V). vce_iref_loss (`dc_iref_loss.vce_max_v`, at most 1.5 V), the highest HBT collector-emitter voltage when IREF is lost for 300 ns while EN is high, is missed at every corner (1.63 V at ff_cold, 1.82 V at ff_hot) and stands in `signoff/pending`; the datasheet requires IREF whenever EN is high.
 
-Three rows hold the stage model to the transistors at every corner, each at most 1 dB: ip1db_hg_agreement and ip1db_lg_agreement (the model's input 1 dB point against a power staircase of the whole amplifier that the model bench runs in each mode) and gain_lg_model (the model's low gain against the AC gain). gain_lg_model (0.24 dB at most) and ip1db_lg_agreement (0.39 to 0.80 dB) are met. ip1db_hg_agreement (1.11 to 1.79 dB, missed at every corner) stands in `signoff/pending`: on the core with its return straps, stopper and leads the stage split at c1 no longer reproduces the whole amplifier's gain (model_gain 0.31 to 0.81 dB, against 0.003 dB on the RF-strap core), and the cause has not been found. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side; the transistors' own points are -16.95 dBm at worst in high gain (ff_cold) and -4.62 dBm in low gain (ss_cold), against -22 and -16 dBm. Those points come from staircases whose levels are held 7 periods and measured over the last 3, which have not settled, so a steady tone compresses at a lower input level and the model's excess over it is larger than the agreement rows report.
+Three rows hold the stage model to the transistors at every corner, each at most 1 dB: ip1db_hg_agreement and ip1db_lg_agreement (the model's input 1 dB point against a power staircase of the whole amplifier that the model bench runs in each mode) and gain_lg_model (the model's low gain against the AC gain). gain_lg_model (0.24 dB at most) and ip1db_lg_agreement (0.38 to 0.79 dB) are met. ip1db_hg_agreement (1.09 to 1.79 dB, missed at every corner) stands in `signoff/pending`: on the core with its return straps, stopper and leads the stage split at c1 no longer reproduces the whole amplifier's gain (model_gain 0.31 to 0.81 dB, against 0.003 dB on the RF-strap core), and the cause has not been found. The model's 1 dB point lies above the transistors' at every corner, so ip1db_hg and ip1db_lg are judged on the optimistic side; the transistors' own points are -16.87 dBm at worst in high gain (ff_cold) and -4.55 dBm in low gain (ss_cold), against -22 and -16 dBm. Those points come from staircases whose levels are held 7 periods and measured over the last 3, which have not settled, so a steady tone compresses at a lower input level and the model's excess over it is larger than the agreement rows report.
 
 The planted faults x_divider_to_vcc (caught by vce), supply_feed_rsil (mu_hg_integration), emitter_stack_missing (the drawn core's LVS) and base_feed_thin (nf_hg_rc) are caught. reference_chain_tap (the reference chain tapped after its first unit, about 1.6 mA of stack current) is no longer caught by ip1db_hg on the retuned core: the model gives -16.0 to -20.0 dBm, inside the -22 dBm limit, while the high gain falls to 12.4 dB at ss_hot. It stays in as a listed miss in `signoff/pending`. The cases Q5, Q7 and V1 to V3 of the design review (overdrive at the transistors' terminals, the model's knee, the disabled current with X held, the clamp for IREF loss and the input rating) are not built yet and stand in `signoff/pending` under keys of their own.
 
-The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 15.26 dB at ss_hot) give SIGNOFF PASS. The core measures 492 by 248.8 um, 122,410 um² (`lna_core.area_um2` of that run). The kit's deck, as the sign-off runs it, does not report two of the kit's rules on a drawing of this core that breaks them, TM2.bR (5 um beside a TopMetal2 line wider than 5 um over a run of more than 50 um) and LU.b (a substrate tie within 20 um of every part of an n+ active); `make layout-rules` checks both on the drawing, and `.ci/run` fails on any hit.
+The drawn core is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match, and its own row (gain_hg on the extracted core at every corner, 15.23 dB at ss_hot) give SIGNOFF PASS. The core measures 492 by 248.8 um, 122,410 um² (`lna_core.area_um2` of that run). The kit's deck, as the sign-off runs it, does not report two of the kit's rules on a drawing of this core that breaks them, TM2.bR (5 um beside a TopMetal2 line wider than 5 um over a run of more than 50 um) and LU.b (a substrate tie within 20 um of every part of an n+ active); `make layout-rules` checks both on the drawing, and `.ci/run` fails on any hit.
 
-That clean-clone run of `.ci/run` took 1132 s of wall time and 6861 s of user CPU time (114.4 CPU-minutes) on 8 cores: 984 s for `signoff/lna.toml` (424 s for its rows, 560 s for its planted faults), 26 s for `signoff/lna_core.toml` and 101 s for `signoff/lna_rc.toml`, inside the aim of 30 minutes and 160 CPU-minutes. `.ci/run` prints both figures at its end. The benches without a noise analysis solve with KLU, the dc benches take steps of up to 10 ns with breakpoint grids after IREF returns and after EN rises, the supply-ramp benches take steps of 0.5 ns over 1.2 us and 1 us, and the model bench runs four decks at once with staircases in 3 dB steps.
+That clean-clone run of `.ci/run` took 2023 s of wall time and 12,145 s of user CPU time (202.4 CPU-minutes) on 8 cores: 1744 s for `signoff/lna.toml` (829 s for its rows, 913 s for its planted faults), 52 s for `signoff/lna_core.toml` and 166 s for `signoff/lna_rc.toml`. That is over the aim of 30 minutes and 160 CPU-minutes. The previous clean-clone run, on another host, took 1132 s and 114.4 CPU-minutes. On this run's host the dc bench at tt (`signoff sim signoff/lna.toml dc --corner tt --samples 0 -j 1`) took 25.7 s of user CPU time on this drawing and 26.4 s on the drawing before the two rules above were met, so the layout change does not account for the difference. `.ci/run` prints both figures at its end. The benches without a noise analysis solve with KLU, the dc benches take steps of up to 10 ns with breakpoint grids after IREF returns and after EN rises, the supply-ramp benches take steps of 0.5 ns over 1.2 us and 1 us, and the model bench runs four decks at once with staircases in 3 dB steps.
 
 The figures at each corner, the integration cases, the RF straps and leads, the ground and its returns, the floorplan with the coils' outlines, and the bench figures that no row judges are in the datasheet. The crossings of the specification's ranges (`make crossings`, run on this design) are all met.
 
