@@ -279,4 +279,4 @@ The gain step's switch is driven at VDDL, and the corners pair fast transistors 
 Rules the kit's deck did not report
 -----------------------------------
 
-The kit's deck, as ``signoff run signoff/lna_core.toml`` runs it, passed the core, and so did the kit's deck run on its own in deep, flat and tiling modes. Read as the rules' text in that deck states them, the drawing broke two of them. TM2.bR (5 um of space beside a TopMetal2 line wider than 5 um, over a run of more than 50 um) was broken four times: by the 3 um slits between the supply bypass sheet's bars, 18 to 20 um wide and 82 to 88 um long, and by the e1l band, which ran 92 um at 3 um under the c1 band. LU.b (a substrate tie within 20 um of any part of an n+ active) was broken by the far corner of the gain step's switch, 20.55 um from CB1's guard rings. The supply sheet's bars are now 5 um apart, as is every TopMetal2 sheet whose bars run more than 50 um, the e1l band ends 5 um under the c1 band (11.5 um tall instead of 13.5 um, which raises the e1l strap from 4.95 to 5.23 pH), and a tie row 8.4 um wide lies under the switch on its source drop. ``make layout-rules`` checks both rules on the drawing and ``.ci/run`` fails on any hit; on the drawing before this fix it gave the four and the one hits above.
+The kit's deck, as ``signoff run signoff/lna_core.toml`` runs it, passed the core, and so did the kit's deck run on its own in deep, flat and tiling modes. Read as the rules' text in that deck states them, the drawing broke two of them. TM2.bR (5 um of space beside a TopMetal2 line wider than 5 um, over a run of more than 50 um) was broken four times: by the 3 um slits between the supply bypass sheet's bars, 20 um wide with runs of 82 to 88 um between the end bars, and by the e1l band, which ran 92 um at 3 um under the c1 band. LU.b (a substrate tie within 20 um of any part of an n+ active) was broken by the far corner of the gain step's switch, 20.55 um from CB1's guard rings. The supply sheet's bars are now 5 um apart, as is every TopMetal2 sheet whose bars run more than 50 um, the e1l band ends 5 um under the c1 band (11.5 um tall instead of 13.5 um, which raises the e1l strap from 4.95 to 5.23 pH), and a tie row 8.4 um wide lies under the switch on its source drop. ``make layout-rules`` checks both rules on the drawing and ``.ci/run`` fails on any hit; on the drawing before this fix it gave the four and the one hits above.
