@@ -37,24 +37,24 @@ Every row of the amplifier is judged on the netlist extracted from the drawn cor
 
 | row | figure | limit | typical | worst (where) | from |
 |---|---|---|---|---|---|
-| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 17.261 | 15.262 (ss_hot) | extracted |
-| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 3.4722 | 4.2957 (ss_hot) | extracted |
-| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -24.633 | -13.218 (ss_hot) | extracted |
+| gain_hg (binding) | sp_hg.gain_db | ≥ 14 dB | 17.215 | 15.227 (ss_hot) | extracted |
+| nf_hg (binding) | noise_hg.nf_db | ≤ 5 dB | 3.4716 | 4.2948 (ss_hot) | extracted |
+| s11_hg (binding) | sp_hg.s11_db | ≤ -8 dB | -25.693 | -13.047 (ff_cold) | extracted |
 | mu_hg (binding) | sp_hg.mu_min | ≥ 1 | 1.0474 | 1.0381 (ff_hot) | extracted |
 | mu_lg (binding) | sp_lg.mu_min | ≥ 1 | 1.0474 | 1.0381 (ff_hot) | extracted |
-| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 6.14 | 6.486 (ss_cold) | extracted |
-| ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | -14.705 | -15.6 (ff_cold) | model (extracted stages) |
-| ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | -3.2075 | -4.2333 (ss_cold) | model (extracted stages) |
-| pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.808 | 12.808 (tt) | extracted |
+| gain_lg (binding) | sp_lg.gain_db | ≥ 4 and ≤ 8 dB | 6.0803 | 6.4275 (ss_cold) | extracted |
+| ip1db_hg (binding) | model.ip1db_hg_dbm | ≥ -22 dBm | -14.646 | -15.521 (ff_cold) | model (extracted stages) |
+| ip1db_lg (binding) | model.ip1db_lg_dbm | ≥ -16 dBm | -3.1444 | -4.1692 (ss_cold) | model (extracted stages) |
+| pdc (binding) | dc.pdc_mw | ≤ 24 mW | 12.807 | 12.807 (tt) | extracted |
 | vce (binding) | dc.vce_max_v | ≤ 1.5 V | 1.3786 | 1.4545 (ff_hot) | extracted |
-| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 17.223 | 17.223 (tt) | extracted |
-| function (binding) | tran.gain_hg_db | ≥ 14 dB | 17.223 | 15.212 (ss_hot) | extracted |
-| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 91.365 | 125.55 (ss_hot) | extracted |
-| model_gain (binding) | model.gain_err_db | ≤ 1 dB | 0.55996 | 0.81335 (ff_cold) | model (extracted stages) |
+| function_tt (binding) | tran.gain_hg_db | ≥ 14 dB | 17.177 | 17.177 (tt) | extracted |
+| function (binding) | tran.gain_hg_db | ≥ 14 dB | 17.177 | 15.178 (ss_hot) | extracted |
+| startup (binding) | dc.t_on_ns | ≤ 1000 ns | 91.332 | 125.55 (ss_hot) | extracted |
+| model_gain (binding) | model.gain_err_db | ≤ 1 dB | 0.56156 | 0.81091 (ff_cold) | model (extracted stages) |
 | vce_mismatch (binding) | dc.vce_max_v | ≤ 1.5 V |  | 1.385 (tt sample 25) | extracted |
-| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.777 (tt sample 29) | extracted |
-| iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | -5.4676 | -6.0176 (ff_cold) | model (extracted stages) |
-| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 3.4722 | 3.4722 (tt) | extracted |
+| gain_mismatch (binding) | sp_hg.gain_db | ≥ 14 dB |  | 16.747 (tt sample 29) | extracted |
+| iip3 (stretch) | model.iip3_dbm | ≥ -12 dBm | -5.4029 | -5.9402 (ff_cold) | model (extracted stages) |
+| nf_typical (stretch) | noise_hg.nf_db | ≤ 3.5 dB | 3.4716 | 3.4716 (tt) | extracted |
 
 The core's ground is the net vss, and each bypass loop returns to a pin of its own (ret_b1, ret_e1, ret_x, ret_vcc), so that the ground and the returns can carry the impedances of the drawing and of the integrator's connection. ngspice reads a node named gnd as node 0 inside every subcircuit, which is why no block file names a ground gnd. The supply enters the core through a 9.55 ohm feed resistor that damps the supply bypass against the supply lead, and a base stopper of about 6 ohm sits at the cold end of Q2's base winding. The gain step's sg13_lv switch is 44 um wide, so that VDDL, which drives its gate, moves the low gain by only 0.8 to 1.2 dB.
 
